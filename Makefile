@@ -1,0 +1,60 @@
+# =============================================================================
+# Makefile  tanboost netlists, benches and sign-off
+# =============================================================================
+
+SHELL   := /bin/bash
+CORNER  ?= tt
+CONFIG  := signoff/tanboost.toml
+
+LEAVES  := bitcell replica_cell dff wl_booster cpl_booster row_switch row_decoder \
+           precharge write_driver sense_amp timing_control
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+NETLIST := build/netlist
+XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
+           --tcl 'set top_is_subckt 1; set undo_type memory'
+
+.PHONY: all netlists stimuli test pattern snm wake write cpl clean
+
+all: netlists
+
+# -----------------------------------------------------------------------------
+# Netlists from the schematics
+# -----------------------------------------------------------------------------
+netlists: $(LEAVES:%=$(NETLIST)/%.spice) $(NETLIST)/boost_core.spice
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder.
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p $(NETLIST) $(HOME)/.xschem
+	$(XSCHEM) -o $(NETLIST) -N $*.spice $< > $(NETLIST)/$*.log 2>&1 || { cat $(NETLIST)/$*.log; exit 1; }
+	@test -s $@ || { echo "no netlist for $*"; exit 1; }
+
+# The drawn unit: its own SPICE over the booster and row-switch netlists.
+$(NETLIST)/boost_core.spice: spice/boost_core.spice $(NETLIST)/wl_booster.spice \
+                             $(NETLIST)/cpl_booster.spice $(NETLIST)/row_switch.spice
+	cat $^ > $@
+
+# -----------------------------------------------------------------------------
+# Bench stimuli, generated and committed
+# -----------------------------------------------------------------------------
+stimuli:
+	$(PYTHON) -m measure.pattern stimulus > benches/pattern_stimulus.sp
+	$(PYTHON) -m measure.wake stimulus > benches/wake_stimulus.sp
+
+# -----------------------------------------------------------------------------
+# Tests and sign-off
+# -----------------------------------------------------------------------------
+test: netlists
+	$(PYTHON) -m unittest discover -s tests -t .
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "--- signoff/pending"; cat signoff/pending
+
+# -----------------------------------------------------------------------------
+# Benches at one corner, each printing its table
+# -----------------------------------------------------------------------------
+pattern snm wake write cpl: netlists
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER)
+	@cat build/sim/$@_$(CORNER)/spec/table.md
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+* sa_offset.sp  StrongARM input offset of one mismatch sample
+* ===========================================================================
+
+* ---------------------------------------------------------------------------
+* sense amplifier at the bitline common mode
+* ---------------------------------------------------------------------------
+.param vin=0
+.param vcm={vdd-0.06}
+vsupply vdd  0 {vdd}
+vperiph vddp 0 {vdd}
+vclamp  clamp 0 0
+vbl     bl   0 {vcm+vin/2}
+vblb    blb  0 {vcm-vin/2}
+vsae    sae_s 0 pwl(0 0 2n 0 2.1n {vdd})
+rsae    sae_s sae 500
+xsa sae bl blb clamp q vddp vdd 0 sense_amp
+cq  q 0 10f
+.save v(xsa.o1) v(xsa.o2)
+
+* ---------------------------------------------------------------------------
+* binary search of the input that balances the decision
+* ---------------------------------------------------------------------------
+* Each step reruns the same sample, so every decision sees the same mismatch.
+* The search bounds live in the const plot, because a new tran plot would hide
+* them, and the decision is carried across as a string variable.
+.control
+let lo = -0.1
+let hi = 0.1
+let step = 0
+while step < 14
+  let mid = (lo + hi)/2
+  alterparam vin = $&mid
+  reset
+  tran 10p 6n
+  let last = length(time) - 1
+  let split = v(xsa.o1)[last] - v(xsa.o2)[last]
+  set splitv = "$&split"
+  setplot const
+  destroy all
+  if $splitv < 0
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let step = step + 1
+end
+let offset_mv = 1000*(lo + hi)/2
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,147 @@
+* wake.sp  sleep, three releases, 16 reads of a preloaded array
+* ===========================================================================
+
+.include spice/tanboost.spice
+.include spice/array.spice
+.include spice/column.spice
+.include benches/wake_stimulus.sp
+
+* ---------------------------------------------------------------------------
+* supply and input drive
+* ---------------------------------------------------------------------------
+vsupply vdd 0 {vdd}
+vload   vdd_load 0 {vdd}
+
+rclk    clk_drive   clk   500
+rce     ce_drive    ce    500
+rwe     we_drive    we    500
+rsleep  sleep_drive sleep 500
+ra0     a0_drive    a0    500
+ra1     a1_drive    a1    500
+ra2     a2_drive    a2    500
+ra3     a3_drive    a3    500
+rd0     d0_drive    d0    500
+rd1     d1_drive    d1    500
+rd2     d2_drive    d2    500
+rd3     d3_drive    d3    500
+rd4     d4_drive    d4    500
+rd5     d5_drive    d5    500
+rd6     d6_drive    d6    500
+rd7     d7_drive    d7    500
+rd8     d8_drive    d8    500
+rd9     d9_drive    d9    500
+rd10    d10_drive   d10   500
+rd11    d11_drive   d11   500
+rd12    d12_drive   d12   500
+rd13    d13_drive   d13   500
+rd14    d14_drive   d14   500
+rd15    d15_drive   d15   500
+
+* ---------------------------------------------------------------------------
+* macro and output loads
+* ---------------------------------------------------------------------------
+xdut clk ce we sleep a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ vdd 0 tanboost
+
+cq0  q0  0 10f
+xqp0  qb0  q0  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn0  qb0  q0  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq1  q1  0 10f
+xqp1  qb1  q1  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn1  qb1  q1  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq2  q2  0 10f
+xqp2  qb2  q2  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn2  qb2  q2  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq3  q3  0 10f
+xqp3  qb3  q3  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn3  qb3  q3  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq4  q4  0 10f
+xqp4  qb4  q4  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn4  qb4  q4  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq5  q5  0 10f
+xqp5  qb5  q5  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn5  qb5  q5  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq6  q6  0 10f
+xqp6  qb6  q6  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn6  qb6  q6  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq7  q7  0 10f
+xqp7  qb7  q7  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn7  qb7  q7  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq8  q8  0 10f
+xqp8  qb8  q8  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn8  qb8  q8  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq9  q9  0 10f
+xqp9  qb9  q9  vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn9  qb9  q9  0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq10 q10 0 10f
+xqp10 qb10 q10 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn10 qb10 q10 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq11 q11 0 10f
+xqp11 qb11 q11 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn11 qb11 q11 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq12 q12 0 10f
+xqp12 qb12 q12 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn12 qb12 q12 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq13 q13 0 10f
+xqp13 qb13 q13 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn13 qb13 q13 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq14 q14 0 10f
+xqp14 qb14 q14 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn14 qb14 q14 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+cq15 q15 0 10f
+xqp15 qb15 q15 vdd_load vdd_load sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------------------
+* long-sleep leakage
+* ---------------------------------------------------------------------------
+* A sleep of a microsecond leaves VDDP and the bitlines charged at the slow
+* corners. The bleed pulls them to ground before the second and third
+* releases, as a sleep between frames would, and opens 30 ns before each.
+.model bleed_switch sw vt=0.4 vh=0.05 ron=5k roff=1e13
+sbleed0  xdut.vddp   0 bleed 0 bleed_switch
+sbleed1  xdut.rbl    0 bleed 0 bleed_switch
+sbleed2  xdut.bl0    0 bleed 0 bleed_switch
+sbleed3  xdut.bl1    0 bleed 0 bleed_switch
+sbleed4  xdut.bl2    0 bleed 0 bleed_switch
+sbleed5  xdut.bl3    0 bleed 0 bleed_switch
+sbleed6  xdut.bl4    0 bleed 0 bleed_switch
+sbleed7  xdut.bl5    0 bleed 0 bleed_switch
+sbleed8  xdut.bl6    0 bleed 0 bleed_switch
+sbleed9  xdut.bl7    0 bleed 0 bleed_switch
+sbleed10 xdut.bl8    0 bleed 0 bleed_switch
+sbleed11 xdut.bl9    0 bleed 0 bleed_switch
+sbleed12 xdut.bl10   0 bleed 0 bleed_switch
+sbleed13 xdut.bl11   0 bleed 0 bleed_switch
+sbleed14 xdut.bl12   0 bleed 0 bleed_switch
+sbleed15 xdut.bl13   0 bleed 0 bleed_switch
+sbleed16 xdut.bl14   0 bleed 0 bleed_switch
+sbleed17 xdut.bl15   0 bleed 0 bleed_switch
+sbleed18 xdut.blb0   0 bleed 0 bleed_switch
+sbleed19 xdut.blb1   0 bleed 0 bleed_switch
+sbleed20 xdut.blb2   0 bleed 0 bleed_switch
+sbleed21 xdut.blb3   0 bleed 0 bleed_switch
+sbleed22 xdut.blb4   0 bleed 0 bleed_switch
+sbleed23 xdut.blb5   0 bleed 0 bleed_switch
+sbleed24 xdut.blb6   0 bleed 0 bleed_switch
+sbleed25 xdut.blb7   0 bleed 0 bleed_switch
+sbleed26 xdut.blb8   0 bleed 0 bleed_switch
+sbleed27 xdut.blb9   0 bleed 0 bleed_switch
+sbleed28 xdut.blb10  0 bleed 0 bleed_switch
+sbleed29 xdut.blb11  0 bleed 0 bleed_switch
+sbleed30 xdut.blb12  0 bleed 0 bleed_switch
+sbleed31 xdut.blb13  0 bleed 0 bleed_switch
+sbleed32 xdut.blb14  0 bleed 0 bleed_switch
+sbleed33 xdut.blb15  0 bleed 0 bleed_switch
+
+.save v(clk) v(sleep) v(bleed) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(xdut.vddp) v(xdut.clamp) v(xdut.sae) v(xdut.rbl) i(vsupply)
+
+.control
+tran 200p 1.69u
+write wake.raw
+.endc
+
+.end

@@ -1,0 +1,163 @@
+======================
+tanboost design notes
+======================
+
+1. Devices at 0.8 V
+===================
+
+Every size in the macro starts from the measured currents below, taken with
+``signoff sim signoff/tanboost.toml device --corner CORNER`` (schematic
+devices, the ``device`` bench). On-current is per um of width at
+\|Vgs\| = \|Vds\| = VDD, for W = 0.42 um and, in brackets, W = 5 um, both at
+L = 0.15 um. Off-current is per um at Vgs = 0. The FO4 delay is the stage
+delay of an inverter chain of nfet_01v8 0.42 um and pfet_01v8 1.26 um, each
+stage loaded by four of its own kind.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nfet_01v8, uA/um
+     - nfet_01v8_lvt, uA/um
+     - pfet_01v8, uA/um
+     - FO4, ns
+   * - tt, 0.8 V, 27 C
+     - 10.4 (16.9)
+     - 31.6 (47.7)
+     - 3.57 (2.95)
+     - 1.98
+   * - ss_cold, 0.8 V, 0 C
+     - 2.43 (8.60)
+     - 10.7 (28.8)
+     - 0.54 (0.41)
+     - 10.1
+   * - ff_hot, 0.9 V, 70 C
+     - 60.9 (68.0)
+     - 106 (117)
+     - 25.9 (24.6)
+     - 0.35
+   * - fs_cold, 0.8 V, 0 C
+     - 1.14 (8.63)
+     - 5.98 (26.5)
+     - 8.93 (3.72)
+     - 10.1
+   * - sf_hot, 0.8 V, 70 C
+     - 38.2 (28.8)
+     - 68.9 (70.0)
+     - 1.71 (3.49)
+     - 1.14
+
+Off-current at tt is 1.9 pA/um for nfet_01v8 and 13 pA/um for pfet_01v8, and
+pfet_01v8 leaks 1.56 nA/um at ff_hot. The fs_cold row confirms that the kit's
+fs section makes NMOS slow and PMOS fast, so fs_cold is the write corner.
+
+The table changes the plan's timing in three ways. A minimum pfet_01v8 at
+ss_cold gives 0.23 uA, under a quarter of the same nfet_01v8, and the FO4
+delay spreads 29 times between ss_cold and ff_hot, more than the twentyfold
+that the plan assumed. The plan's read sequence at ss_cold (table of section 3
+of the plan) holds about 20 gate stages to valid Q, which is several FO4
+delays of 10 ns, so a 12 ns access at ss_cold cannot come from static logic
+with PMOS pull-ups. The periphery therefore uses nfet_01v8_lvt on every timed
+pull-down, PMOS three times the NMOS width, no stacked PMOS, and handshakes
+(CPLRDY, WLUP, the replica bitline) in place of delay chains. The access row
+at ss_cold stays open until a periphery with precharged NMOS evaluation
+replaces the static gates on the read path.
+
+2. Design failures
+==================
+
+Each failure met while building the first cut is kept below with its cause
+and fix.
+
+2.1 Flip-flop too slow to capture at ss_cold
+--------------------------------------------
+
+The first ``dff`` used minimum devices with PMOS at twice the NMOS width. At
+tt its clock-to-Q was 4.6 ns, and at ss_cold it failed to capture a 1 held
+for 12 ns before the edge, because the master node charged through a
+0.42 um pfet_01v8 of 0.23 uA. The master input gate now has a 1.26 um PMOS,
+the clock-to-Q path uses nfet_01v8_lvt, and PMOS are three times the NMOS
+width there. With the slave gate and output stage widened as well, Q rises
+2.2 ns and falls 3.5 ns after the clock at tt (schematic, scratch bench of
+the flip-flop alone with 5 fF on Q). At ss_cold Q falls 37 ns after the
+clock, longer than the cycle, which is one cause of the open ss_cold rows.
+
+2.2 Sense amplifier output three PMOS stages deep
+-------------------------------------------------
+
+The first ``sense_amp`` gave Q 4.9 ns after SAE at tt. It had an SAE buffer,
+output inverters and a separate Q driver, and at 0.8 V each pfet_01v8 stage
+waits until its gate is below about 0.2 V, so each added about 1 ns. SAE now
+drives the tail directly, and the SR latch's set PMOS, gated from the
+StrongARM output through the isolation gate, drives Q itself. Q follows SAE
+by 3.0 ns to 3.5 ns at tt. Isolation by a PMOS stack was tried and was
+0.5 ns slower than the transmission gate that is kept.
+
+2.3 StrongARM reset too weak to forget the last decision
+--------------------------------------------------------
+
+With 0.5 um output resets and no reset of the internal nodes, an output still
+sat at 0.72 V 10 ns after SAE fell, and a 50 mV input then resolved the wrong
+way. Resets were added on the internal nodes, and the latch-side nodes are
+reset from a slow local copy of SAE that adds 0.74 fF to the SAE load.
+
+2.4 Write driver with stacked pull-downs
+----------------------------------------
+
+The first driver pulled a bitline low through WDEN and data in series, with
+no pull-up. When the data flop was late, both bitlines ended low. Each side
+now has one pull-down gated by a NAND of WDEN and the data, and a pull-up on
+the opposite line.
+
+2.5 Decoder clamp against an active select driver
+-------------------------------------------------
+
+With VDDP up, the CLAMP pull-down on a select line could not beat the 8 um
+PMOS of its driver, and SEL15 stayed at 0.55 V. CLAMP now also gates the high
+predecoder, so the driver itself turns off.
+
+2.6 Control-switch gate driver leaking under boost
+--------------------------------------------------
+
+A plain inverter on N1 driving the CPL booster's control switch saw a
+VDD-level input, so its PMOS sat at Vgs = -0.7 V under boost and CPL drooped
+70 mV in 60 ns. The gate is now driven through a level shifter on N1.
+
+2.7 CPL booster restore through the precharge switches
+------------------------------------------------------
+
+Closing the precharge switches at the start of restore needed switches of
+several hundred um to carry the plates' charge at ss_cold, and N1 still
+dipped to 0.68 V. Both bottom plates now fall with the precharge switches off
+and the control switch closed, so the top plates return to VDD on their own
+charge, and the switches close only to top up what the cells drew. Opening
+the control switch before stage 2 had fallen pulled VPPCPL to 0.55 V, so it
+stays closed until both plates are low.
+
+2.8 WL level shifter fighting at fs_cold
+----------------------------------------
+
+At fs_cold the PMOS is stronger than the NMOS, and the WL level shifter's
+fight dragged VPPWL to 0.54 V, so the WL peaked at 0.97 V. The shifter now has
+3 um nfet_01v8_lvt against 0.6 um pfet_01v8.
+
+2.9 Booster capacitors larger than the plan
+-------------------------------------------
+
+The plan's 150 fF WL booster gave only 1.36 VDD, because the 16 row switches
+add about 55 fF to VPPWL besides its 37 fF of wire, and the plan's 1.3 pF and
+0.3 pF CPL stages gave about 1.40 V at ss_cold. The first cut uses about
+200 fF for the WL and 3.2 pF and 0.4 pF for the CPL, about 1,900 um2 of MIM
+in all against the plan's 900 um2.
+
+2.10 Control timers and detectors
+---------------------------------
+
+The write-pulse detector on nfet_01v8 tripped near 0.7 V and gave a 27 ns
+pulse at tt, so it uses nfet_01v8_lvt and a shorter RC. The replica bitline
+detector on nfet_01v8_lvt tripped near 0.1 V, so it uses nfet_01v8 against a
+6 um PMOS. The wake counter's first stage hung near 0.35 V for over 30 ns at
+ss_cold while SLEEP_B, shared with the header driver, rose in 7 ns; it now has
+its own SLEEP_B inverter and a stronger keeper. A PMOS stack of two in the
+control took 5 ns for one stage at 0.8 V and was replaced by a NAND.
+

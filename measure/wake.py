@@ -1,0 +1,177 @@
+# =============================================================================
+# wake.py  sleep, three releases and 16 reads: stimulus and figures
+# =============================================================================
+
+import os
+import sys
+
+import numpy as np
+
+from measure import raw, sequence
+from measure.raw import RawError
+from measure.sequence import BITS, EDGE, PERIOD, Cycle, edge_time
+
+# Preloaded words: all distinct, and every read differs from the one before
+# it in every bit, so a lost address or a Q that does not update shows.
+WORDS = (0xFFFF, 0x1234, 0xEDCB, 0x5A5A, 0xA5A5, 0x0F0F, 0xF0F0, 0x3C3C,
+         0xC3C3, 0x6996, 0x8421, 0x7BDE, 0x0000, 0x9669, 0x1E1E, 0xE1E1)
+Q_PRESET = 0x0000
+
+# Releases: the edge index near which SLEEP falls, its offset from that
+# edge, the addresses read after it, and whether VDDP is bled first.
+RELEASES = (
+    (4, -100e-12, range(0, 6), False),
+    (30, 6e-9, range(6, 11), True),
+    (58, 13e-9, range(11, 16), True),
+)
+BLEED_AFTER_SLEEP = 20e-9
+BLEED_BEFORE_RELEASE = 30e-9
+STANDBY_WINDOW = (130e-9, 40e-9)
+
+
+def plan():
+    """Cycles, SLEEP steps, bleed windows and, per release, its instant and
+    the index of its first read."""
+    cycles = [Cycle("idle")] * 4
+    steps = [(0.0, 1)]
+    bleeds, releases = [], []
+    for number, (edge, offset, addresses, bleed) in enumerate(RELEASES):
+        if number:
+            asleep = edge_time(len(cycles)) + PERIOD / 2
+            steps.append((asleep, 1))
+            cycles += [Cycle("idle")] * (edge - len(cycles))
+        release = edge_time(edge) + offset
+        steps.append((release, 0))
+        if bleed:
+            bleeds.append((asleep + BLEED_AFTER_SLEEP, release - BLEED_BEFORE_RELEASE))
+        # An edge inside the recovery time after SLEEP falls does not count,
+        # so the access launches on the third edge after the release edge.
+        cycles += [Cycle("idle")] * (edge + 3 - len(cycles))
+        releases.append((release, len(cycles)))
+        cycles += [Cycle("read", address, WORDS[address]) for address in addresses]
+        cycles += [Cycle("idle")]
+    return cycles, steps, bleeds, releases
+
+
+def preload():
+    lines = []
+    for row, word in enumerate(WORDS):
+        for bit in range(BITS):
+            cell = f"xdut.xarray.xrow{row}.xcell{bit}"
+            one = word >> bit & 1
+            lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
+    for bit in range(BITS):
+        one = Q_PRESET >> bit & 1
+        latch = f"xdut.xcolumn{bit}.xsa.lqb"
+        lines.append(f".ic v(q{bit})={'{vdd}' if one else 0} v({latch})={0 if one else '{vdd}'}")
+    return lines
+
+
+def stimulus():
+    cycles, steps, bleeds, _ = plan()
+    text = sequence.stimulus(cycles, "wake_stimulus.sp  sleep, releases and reads, input sources",
+                             sleep_steps=steps, opening_sleep=False)
+    level = ["0 0"]
+    for start, stop in bleeds:
+        level += [f"{start:.4e} 0", f"{start + EDGE:.4e} 1", f"{stop:.4e} 1", f"{stop + EDGE:.4e} 0"]
+    text += "\n* leakage of a long sleep, as a switched bleed\n"
+    text += "vbleed bleed 0 pwl(" + " ".join(level) + ")\n"
+    text += "\n* array preload\n" + "\n".join(preload()) + "\n"
+    return text
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def held_errors(time, outputs, vdd, instant, word):
+    """Q bits that have lost the last word read by the given instant."""
+    lost = []
+    for bit in range(BITS):
+        level = sequence.value_at(time, outputs[bit], instant)
+        want = word >> bit & 1
+        if not (level >= 0.7 * vdd if want else level <= 0.3 * vdd):
+            lost.append(bit)
+    return lost
+
+
+def wake_time(time, sleep, outputs, vdd, release, first_read, previous, word):
+    """SLEEP falling to the last Q bit of the first read crossing VDD/2
+    towards its new value. A bit that never crosses counts up to the end of
+    that read's cycle."""
+    falls = sequence.crossing(time, sleep, vdd / 2, release - 1e-9, release + 1e-9, rising=False)
+    if falls is None:
+        raise RawError(f"SLEEP does not fall near {release:.3e}")
+    start, stop = edge_time(first_read), edge_time(first_read + 1)
+    last = start
+    for bit in range(BITS):
+        now = word >> bit & 1
+        if now == previous >> bit & 1:
+            continue
+        cross = sequence.crossing(time, outputs[bit], vdd / 2, start, stop, rising=bool(now))
+        last = max(last, stop if cross is None else cross)
+    return last - falls
+
+
+def standby_ua(time, supply_current, release):
+    start, stop = release - STANDBY_WINDOW[0], release - STANDBY_WINDOW[1]
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 2:
+        raise RawError("no time points in the standby window")
+    t, i = time[window], supply_current[window]
+    return -np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]) * 1e6
+
+
+def figures(plot, vdd):
+    cycles, _, _, releases = plan()
+    time = sequence.vector(plot, "time")
+    outputs = [sequence.vector(plot, f"q{bit}") for bit in range(BITS)]
+    sleep = sequence.vector(plot, "sleep")
+    current = None
+    for name in ("i(vsupply)", "vsupply#branch"):
+        if name in plot:
+            current = plot[name]
+    if current is None:
+        raise RawError("the run saved no current of vsupply")
+    if time[-1] < edge_time(len(cycles)):
+        raise RawError(f"the run ends at {time[-1]:.3e}, before the last edge")
+
+    errors = [("read", index, bit) for index, bit in sequence.read_errors(time, outputs, vdd, cycles)]
+    wakes, previous = [], Q_PRESET
+    for release, first_read in releases:
+        errors += [("held", first_read, bit)
+                   for bit in held_errors(time, outputs, vdd, release - 0.5e-9, previous)]
+        word = cycles[first_read].data
+        wakes.append(wake_time(time, sleep, outputs, vdd, release, first_read, previous, word))
+        last = first_read
+        while cycles[last + 1].kind == "read":
+            last += 1
+        previous = cycles[last].data
+    return {
+        "wake_ns": max(wakes) * 1e9,
+        "errors": len(errors),
+        "standby_ua": standby_ua(time, current, releases[-1][0]),
+    }, errors
+
+
+def main(arguments):
+    if arguments[:1] == ["stimulus"]:
+        sys.stdout.write(stimulus())
+        return 0
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        plot = raw.read(os.path.join(folder, "wake.raw"))[-1]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        found, errors = figures(plot, vdd)
+    except (RawError, KeyError, ValueError) as error:
+        print(f"wake: {error}", file=sys.stderr)
+        return 1
+    for kind, index, bit in errors[:20]:
+        print(f"* error: {kind} at cycle {index} bit {bit}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
