@@ -169,6 +169,10 @@ cwire_cpl13 cpl13 0 17f
 cwire_cpl14 cpl14 0 17f
 cwire_cpl15 cpl15 0 17f
 
+* next-stage loads of the handshakes in the control
+cload_wlup   wlup   0 3f
+cload_cplrdy cplrdy 0 3f
+
 .save v(wl0) v(cpl0) v(vppwl) v(vppcpl) v(xcore.xcpl.n1) v(wlup) v(cplrdy)
 
 *------------------------------------------------------------------------------
@@ -208,6 +212,8 @@ echo "cpl_peak_v = $&cpl_peak_v"
 echo "cpl_minus_wl_min_v = $&cpl_minus_wl_min_v"
 echo "restore_min_v = $&restore_min_v"
 echo "wl_peak_v = $&wl_peak_v"
+let restore_droop_mv = 1000 * (vd - restore_min_v)
 echo "node_max_v = $&node_max_v"
+echo "restore_droop_mv = $&restore_droop_mv"
 .endc
 .end

@@ -91,7 +91,8 @@ vbl     bl_test  0 {vdd}
 xcell bl_test bl_test wl_test cpl_test 0 bitcell
 
 * One node at a time is forced through a switched resistor, which gives
-* that half of the butterfly with the rest of the cell intact.
+* that half of the butterfly with the rest of the cell intact. The sweep
+* runs to the boosted CPL, the cell's own supply on a read.
 vforce  force 0 0
 rforceq force xcell.q  1e12
 rforceb force xcell.qb 1e12
@@ -101,13 +102,11 @@ rforceb force xcell.qb 1e12
 .control
 set wr_singlescale
 tran 100p 60n
-let vdd_value = v(vdd)[0]
 let wl_peak = vecmax(v(wl0))
 let at_peak = v(wl0) ge wl_peak
 let cpl_at_peak = vecmax(at_peak * v(cpl0))
 echo wl_peak_v = $&wl_peak
 echo cpl_at_peak_v = $&cpl_at_peak
-set vdd_value = "$&vdd_value"
 set wl_peak = "$&wl_peak"
 set cpl_at_peak = "$&cpl_at_peak"
 
@@ -115,11 +114,11 @@ alter vcore dc = 0
 alter vwl dc = $wl_peak
 alter vcpl dc = $cpl_at_peak
 alter rforceq = 1e-3
-dc vforce 0 $vdd_value 8m
+dc vforce 0 $cpl_at_peak 10m
 wrdata snm_right.txt v(xcell.qb)
 alter rforceq = 1e12
 alter rforceb = 1e-3
-dc vforce 0 $vdd_value 8m
+dc vforce 0 $cpl_at_peak 10m
 wrdata snm_left.txt v(xcell.q)
 .endc
 

@@ -161,3 +161,112 @@ ss_cold while SLEEP_B, shared with the header driver, rose in 7 ns; it now has
 its own SLEEP_B inverter and a stronger keeper. A PMOS stack of two in the
 control took 5 ns for one stage at 0.8 V and was replaced by a NAND.
 
+
+2.11 Booster kicks too slow for the cycle
+-----------------------------------------
+
+In the first cut, CPLRDY followed BOOST_CPL by 17.2 ns at tt and WLUP followed
+BOOST_WL by 8.9 ns, because every pre-driver rose through a small pfet_01v8
+and each step waited on a sensed plate. In a whole-macro write the WL crept
+to 0.34 V on VPPWL, which sagged to 0.67 V, for 8 ns before the kick came.
+The kick chains now alternate wide nfet_01v8_lvt pull-downs with PMOS sized
+for the kick edge alone, the precharge-switch drivers turn off from the first
+kick node, and stage 2 starts from stage 1's driver gate. Restore has its own
+input path with lvt overrides. CPLRDY now follows BOOST_CPL by 6.4 ns and the
+WL reaches 90% 2.5 ns after WLEN at tt (``fast2`` scratch bench of
+``boost_core``, schematic). The WL booster's bottom plate still needs 15 ns
+to fall below 0.1 V, because a faster fall breaks the 0.1 V droop rule on
+VPPWL (0.60 V at tt with a stronger pull-down).
+
+2.12 WL level shifter that did not flip at fs_cold
+--------------------------------------------------
+
+With the faster row switch, a 0.6 um lvt stack lost to a 0.42 um PMOS at
+fs_cold, so the WL stayed at 0 and VPPWL drained. The PMOS now has
+L = 0.5 um and a backup inverter path completes the flip.
+
+2.13 Control chain twice as long as the cycle
+---------------------------------------------
+
+The first ``timing_control`` kept the plan's order with one step after
+another. At tt a read ran 51 ns from CLK to PRE_B low, and SAE came 22.6 ns
+after CLK (scratch bench of the control alone, stand-in boosters, 80 ns
+clock). The second cut gates the slave of the flip-flop from CLK itself
+(clock-to-Q 1.30 ns rising and 2.05 ns falling at tt), starts the CPL kick
+from a replica of one decoder final gate, detects the replica bitline with a
+pseudo-NMOS stage, and drops PRE_B, SAE and BOOST_CPL together once the WL is
+down, so that precharge overlaps the CPL restore. The control alone still
+needs about 35 ns for a read at tt (SAE at 18.4 ns), because a loaded static
+stage costs 0.7 ns to 1 ns at 0.8 V and wider PMOS only move the load back a
+stage. With the real boosters an access takes about two cycles. The 25 ns
+cycle at tt is therefore open, and the next attempt must pipeline the restore
+into the following cycle or evaluate the control path with precharged
+nfet_01v8_lvt stages.
+
+2.14 Address capture during an overrunning access
+-------------------------------------------------
+
+When an access runs past the next rising edge, the address flip-flops still
+capture the new address. In a whole-macro run at tt the selected row moved
+from 10 to 5 while WLEN was high and VPPWL boosted, and VPPWL fell to 0.31 V.
+The clock to the address and data flip-flops must be held while an access is
+in flight. This is not yet in the circuit.
+
+2.15 Wake clamp late at ss_cold
+-------------------------------
+
+With CLAMP_B removed from the start gate, SLEEP rising 4 ns before a clock
+edge at ss_cold still launched an access, because CLAMP takes longer than
+4 ns to rise there, and PRE_B and CPLSEL reached 0.46 V and 0.41 V before the
+clamp held them. CLAMP_B is back in the start gate, which holds them to
+0.15 V and 0.11 V. They should stay at 0 V, which the first cut showed.
+
+2.16 Write pulse and detectors in the second cut
+------------------------------------------------
+
+A replica bitline detector of lvt NMOS 1 um against a 3 um PMOS load fired
+SAE before RBL fell at ff_hot, so the load is now 1.5 um and on only while
+WLEN is high. The write timer with a PMOS-input detector ran 18 ns at tt; a
+pseudo-NMOS detector and a longer resistor give 7.1 ns at tt, 6.0 ns at
+ff_hot and 18.3 ns at ss_cold from WLUP to the end of the pulse (scratch
+bench of the control alone).
+
+3. Simulation time
+==================
+
+A four-cycle run of the whole macro at tt (the pattern deck stopped at
+135 ns) took 136 s of CPU with a 100 ps maximum step, 100 s with 200 ps and
+79 s with 400 ps. About 56 s of each is netlist expansion and the operating
+point, and each time point costs about 55 ms, so the full pattern (2.21 us)
+runs with a 200 ps maximum step at about 13,000 points.
+
+The table below gives each whole-macro run's time in the sign-off run of
+22 December 2026 (schematic), where eight simulations shared eight cores, so
+it is close to CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pattern, min
+     - wake, min
+   * - tt
+     - 19
+     - 17
+   * - ss_cold
+     - 14
+     - 12
+   * - ff_hot
+     - 26
+     - 22
+   * - fs_cold
+     - 18
+     - 16
+   * - sf_hot
+     - 20
+     - 14
+
+The pattern at 0.75 V took 15 minutes. The whole run took 47 minutes on
+eight cores and 297 CPU minutes, against the 30 minutes that CI aims at. The
+400 mismatch samples of the ``snm`` and ``write`` benches take most of the
+remainder.

@@ -68,14 +68,17 @@ def write_pulses(time, wordlines, cycles):
         if rise is None or peak <= 0:
             pulses.append((index, 0.0))
             continue
-        fall = sequence.crossing(time, wave, level, rise, stop, rising=False)
+        fall = None
+        if np.count_nonzero((time >= rise) & (time <= stop)) >= 2:
+            fall = sequence.crossing(time, wave, level, rise, stop, rising=False)
         pulses.append((index, ((stop if fall is None else fall) - rise) * 1e9))
     return pulses
 
 
 def sense_differentials(time, enable, bitlines, bitlines_bar, vdd, cycles):
     """Bitline differential at sense enable, in mV, towards the bit each
-    column should read (a wrong-way differential is negative)."""
+    column should read (a wrong-way differential is negative). A read whose
+    SAE never rises counts 0 mV."""
     found = []
     for index, cycle in enumerate(cycles):
         if cycle.kind != "read":
@@ -83,7 +86,7 @@ def sense_differentials(time, enable, bitlines, bitlines_bar, vdd, cycles):
         start, stop = sequence.edge_time(index), sequence.edge_time(index + 1)
         instant = sequence.crossing(time, enable, vdd / 2, start, stop, rising=True)
         if instant is None:
-            found.append((index, None, float("-inf")))
+            found.append((index, None, 0.0))
             continue
         for bit in range(BITS):
             difference = (sequence.value_at(time, bitlines[bit], instant)

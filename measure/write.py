@@ -16,8 +16,8 @@ WRITES = ((0.0, 60e-9, 1), (60e-9, 120e-9, 0))
 
 def flip_time(time, wordline, q, qb, start, stop, value):
     """Seconds from the WL reaching 90% of its peak in the window to the
-    cell's nodes crossing towards the written value. A cell that flips
-    before the WL reaches 90% counts 0; one that never flips counts the
+    cell's nodes crossing towards the written value, negative for a cell
+    that flips before the WL reaches 90%. One that never flips counts the
     rest of the window."""
     window = (time >= start) & (time <= stop)
     if np.count_nonzero(window) < 2:
@@ -31,7 +31,7 @@ def flip_time(time, wordline, q, qb, start, stop, value):
     flip = sequence.crossing(time, q - qb, 0.0, start, stop, rising=bool(value))
     if flip is None:
         return stop - high
-    return max(0.0, flip - high)
+    return flip - high
 
 
 def main():
@@ -48,9 +48,11 @@ def main():
     except (RawError, ValueError) as error:
         print(f"write: {error}", file=sys.stderr)
         return 1
-    print(f"flip1_ns = {flips[0] * 1e9:.6g}")
-    print(f"flip0_ns = {flips[1] * 1e9:.6g}")
-    print(f"flip_ns = {max(flips) * 1e9:.6g}")
+    # The row counts a flip before the WL reaches 90% as 0; the signed
+    # figures show how far ahead it was, and that mismatch moves it.
+    print(f"flip1_signed_ns = {flips[0] * 1e9:.6g}")
+    print(f"flip0_signed_ns = {flips[1] * 1e9:.6g}")
+    print(f"flip_ns = {max(0.0, max(flips)) * 1e9:.6g}")
     return 0
 
 

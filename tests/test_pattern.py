@@ -106,6 +106,27 @@ class Figures(unittest.TestCase):
             self.assertEqual(errors, [(index, 7)])
             self.assertAlmostEqual(found["sae_diff_min_mv"], -200.0, delta=1.0)
 
+    def test_read_without_sense_enable_counts_zero(self):
+        vectors = dict(self.vectors)
+        run, _ = pattern.cycles()
+        last = [index for index, cycle in enumerate(run) if cycle.kind == "read"][-1]
+        time = vectors["time"]
+        sae = vectors["v(xdut.sae)"].copy()
+        sae[time >= edge_time(last)] = 0.0
+        vectors["v(xdut.sae)"] = sae
+        found, _ = pattern.figures(self.plot(vectors), VDD)
+        self.assertEqual(found["sae_diff_min_mv"], 0.0)
+
+    def test_write_rising_at_the_window_end(self):
+        time = np.arange(0, 62e-9, 50e-12)
+        cycle = sequence.Cycle("write", 0, 0)
+        wave = step(time, [edge_time(2) - 0.15e-9], [1.2], 0.0)
+        run = [sequence.Cycle("idle"), cycle]
+        wordlines = [wave] + [np.zeros_like(time)] * 15
+        pulses = pattern.write_pulses(time, wordlines, run)
+        self.assertEqual(len(pulses), 1)
+        self.assertLess(pulses[0][1], 0.2)
+
     def test_missing_vector_fails(self):
         vectors = dict(self.vectors)
         del vectors["v(xdut.sae)"]

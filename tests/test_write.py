@@ -51,9 +51,10 @@ class Flip(unittest.TestCase):
         found = write.flip_time(time, wordline, q, qb, start, stop, 0)
         self.assertAlmostEqual(found, stop - start - 5.09e-9, delta=20e-12)
 
-    def test_early_flip_counts_zero(self):
+    def test_early_flip_is_negative(self):
         time, wordline, q, qb = waves(flip_one=ONE + 4e-9)
-        self.assertEqual(write.flip_time(time, wordline, q, qb, *write.WRITES[0]), 0.0)
+        found = write.flip_time(time, wordline, q, qb, *write.WRITES[0])
+        self.assertAlmostEqual(found, 4.05e-9 - 5.09e-9, delta=20e-12)
 
     def test_flat_wordline_fails(self):
         time, _, q, qb = waves()
@@ -89,6 +90,13 @@ class Main(unittest.TestCase):
             code, found = self.run_main(self.vectors(**flips))
             self.assertEqual(code, 0)
             self.assertAlmostEqual(float(found["flip_ns"]), worst, delta=0.03)
+
+    def test_early_flips_print_zero_and_signed(self):
+        code, found = self.run_main(self.vectors(flip_one=ONE + 4e-9, flip_zero=ZERO + 3e-9))
+        self.assertEqual(code, 0)
+        self.assertEqual(float(found["flip_ns"]), 0.0)
+        self.assertAlmostEqual(float(found["flip1_signed_ns"]), -1.04, delta=0.03)
+        self.assertAlmostEqual(float(found["flip0_signed_ns"]), -2.04, delta=0.03)
 
     def test_missing_node_fails(self):
         vectors = self.vectors()

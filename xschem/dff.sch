@@ -7,8 +7,8 @@ V {}
 S {}
 E {}
 T {dff.sch  positive-edge D flip-flop} 0 -1000 0 0 0.4 0.4 {}
-T {Transmission-gate master and slave. The slave node drives only the output} 0 -960 0 0 0.25 0.25 {}
-T {inverter, and the keeper hangs on Q, so the clock-to-Q path is two gates.} 0 -935 0 0 0.25 0.25 {}
+T {Transmission-gate master and slave. The slave pass NMOS takes CLK itself, skipping} 0 -960 0 0 0.25 0.25 {}
+T {the clock inverters, and the slave keeper hangs on Q to leave the slave node light.} 0 -935 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 -800 0 0 {name=p1 lab=D}
 C {devices/iopin.sym} 0 -770 0 0 {name=p2 lab=CLK}
 C {devices/iopin.sym} 0 -740 0 0 {name=p3 lab=Q}

@@ -138,28 +138,48 @@ C {devices/lab_pin.sym} 1260 -450 0 1 {name=l73 lab=WG}
 C {devices/lab_pin.sym} 1220 -420 0 0 {name=l74 lab=WLB}
 C {devices/lab_pin.sym} 1260 -390 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 1260 -420 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -250 0 0 {name=MP9 W=0.42 L=0.15 nf=1 mult=1
+T {The inverter path backs up the fast stack, so the shifter always flips.} 1220 -325 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -250 0 0 {name=MP8 W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -280 0 1 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 1220 -250 0 0 {name=l78 lab=WLB}
+C {devices/lab_pin.sym} 1260 -220 0 1 {name=l79 lab=WLS}
+C {devices/lab_pin.sym} 1260 -250 0 1 {name=l80 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -80 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -110 0 1 {name=l81 lab=WLS}
+C {devices/lab_pin.sym} 1220 -80 0 0 {name=l82 lab=WLB}
+C {devices/lab_pin.sym} 1260 -50 0 1 {name=l83 lab=VSS}
+C {devices/lab_pin.sym} 1260 -80 0 1 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 90 0 0 {name=MN9W W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1260 60 0 1 {name=l85 lab=WGB}
+C {devices/lab_pin.sym} 1220 90 0 0 {name=l86 lab=WLS}
+C {devices/lab_pin.sym} 1260 120 0 1 {name=l87 lab=VSS}
+C {devices/lab_pin.sym} 1260 90 0 1 {name=l88 lab=VSS}
+T {Long channel, so both WGB pull-downs outweigh it at fs_cold, where pfet_01v8 is the stronger device.} 1220 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 260 0 0 {name=MP9 W=0.42 L=0.5 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -280 0 1 {name=l77 lab=VPPWL}
-C {devices/lab_pin.sym} 1220 -250 0 0 {name=l78 lab=WG}
-C {devices/lab_pin.sym} 1260 -220 0 1 {name=l79 lab=WGB}
-C {devices/lab_pin.sym} 1260 -250 0 1 {name=l80 lab=VPPWL}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -80 0 0 {name=MP10 W=0.6 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1260 230 0 1 {name=l89 lab=VPPWL}
+C {devices/lab_pin.sym} 1220 260 0 0 {name=l90 lab=WG}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l91 lab=WGB}
+C {devices/lab_pin.sym} 1260 260 0 1 {name=l92 lab=VPPWL}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 430 0 0 {name=MP10 W=0.6 L=0.15 nf=1 mult=1
 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -110 0 1 {name=l81 lab=VPPWL}
-C {devices/lab_pin.sym} 1220 -80 0 0 {name=l82 lab=WGB}
-C {devices/lab_pin.sym} 1260 -50 0 1 {name=l83 lab=WG}
-C {devices/lab_pin.sym} 1260 -80 0 1 {name=l84 lab=VPPWL}
-T {WL driver, n-well on VPPWL} 1220 15 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 90 0 0 {name=MW1 W=4 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1260 400 0 1 {name=l93 lab=VPPWL}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l94 lab=WGB}
+C {devices/lab_pin.sym} 1260 460 0 1 {name=l95 lab=WG}
+C {devices/lab_pin.sym} 1260 430 0 1 {name=l96 lab=VPPWL}
+T {WL driver, n-well on VPPWL} 1640 -835 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -760 0 0 {name=MW1 W=4 L=0.15 nf=1 mult=1
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 60 0 1 {name=l85 lab=VPPWL}
-C {devices/lab_pin.sym} 1220 90 0 0 {name=l86 lab=WGB}
-C {devices/lab_pin.sym} 1260 120 0 1 {name=l87 lab=WL}
-C {devices/lab_pin.sym} 1260 90 0 1 {name=l88 lab=VPPWL}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MW2 W=1.5 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1680 -790 0 1 {name=l97 lab=VPPWL}
+C {devices/lab_pin.sym} 1640 -760 0 0 {name=l98 lab=WGB}
+C {devices/lab_pin.sym} 1680 -730 0 1 {name=l99 lab=WL}
+C {devices/lab_pin.sym} 1680 -760 0 1 {name=l100 lab=VPPWL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -590 0 0 {name=MW2 W=1.5 L=0.15 nf=1 mult=1
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1260 230 0 1 {name=l89 lab=WL}
-C {devices/lab_pin.sym} 1220 260 0 0 {name=l90 lab=WLB}
-C {devices/lab_pin.sym} 1260 290 0 1 {name=l91 lab=VSS}
-C {devices/lab_pin.sym} 1260 260 0 1 {name=l92 lab=VSS}
+C {devices/lab_pin.sym} 1680 -620 0 1 {name=l101 lab=WL}
+C {devices/lab_pin.sym} 1640 -590 0 0 {name=l102 lab=WLB}
+C {devices/lab_pin.sym} 1680 -560 0 1 {name=l103 lab=VSS}
+C {devices/lab_pin.sym} 1680 -590 0 1 {name=l104 lab=VSS}

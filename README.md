@@ -34,11 +34,33 @@ plain ngspice decks in `benches/`.
 AON blocks run from VDD at all times. VDDP is the periphery rail behind the
 header in `timing_control`, switched off by SLEEP.
 
-## 2. Results
+## 2. Ports
+
+The macro's pins are listed below. Buses are single SPICE ports (A0 to A3,
+D0 to D15, Q0 to Q15).
+
+| Pin      | Direction | Function |
+|----------|-----------|----------|
+| CLK      | input     | Clock, 40 MHz. An access starts on a rising edge with CE high. |
+| CE       | input     | Access enable, captured on the rising edge. |
+| WE       | input     | 1 writes D to word A, 0 reads word A to Q. Captured on the rising edge. |
+| A[3:0]   | input     | Word address, captured on the rising edge. |
+| D[15:0]  | input     | Write data, captured on the rising edge. |
+| Q[15:0]  | output    | Read data, held from one read to the next and through sleep. |
+| SLEEP    | input     | 1 powers the periphery down; the array keeps its data on VDD. |
+| VDD, VSS | supply    | 0.8 V to 0.9 V, and ground. |
+
+After SLEEP falls, the first access may launch on the third rising edge. An
+edge that comes less than 4 ns after SLEEP falls (the recovery time) is not
+counted. The benches drive every input through 500 ohm with 100 ps edges,
+change inputs at the falling edge, and load each Q with 10 fF and an
+inverter.
+
+## 3. Results
 
 RESULTS_TABLE
 
-## 3. Use
+## 4. Use
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine with ngspice, xschem and the sky130A PDK under `$PDK_ROOT`. It judges
