@@ -81,6 +81,7 @@ width there. With the slave gate and output stage widened as well, Q rises
 2.2 ns and falls 3.5 ns after the clock at tt (schematic, scratch bench of
 the flip-flop alone with 5 fF on Q). At ss_cold Q falls 37 ns after the
 clock, longer than the cycle, which is one cause of the open ss_cold rows.
+The slave gate was later driven from CLK itself (section 2.13).
 
 2.2 Sense amplifier output three PMOS stages deep
 -------------------------------------------------
@@ -267,6 +268,8 @@ it is close to CPU time.
      - 14
 
 The pattern at 0.75 V took 15 minutes. The whole run took 47 minutes on
-eight cores and 297 CPU minutes, against the 30 minutes that CI aims at. The
+eight cores and 297 CPU minutes, and ``.ci/run`` on a clean clone of commit
+56d5278 took 51 minutes (321 CPU minutes), against the 30 minutes that CI
+aims at. The
 400 mismatch samples of the ``snm`` and ``write`` benches take most of the
 remainder.

@@ -149,7 +149,9 @@ Nothing was simulated for them when they were raised.
      - serious
      - A fixed-seed offset bench of ``sense_amp``, against the plan's 15 mV
        sigma, which the 120 mV sense margin assumes.
-     - Not run yet (listed in the pending list).
+     - ``sa_offset`` bench, row ``sense_offset`` (40 samples at tt). The
+       margin of a 3.5 sigma weak cell is not yet in ``sense_margin``
+       (listed in the pending list).
    * - S3
      - With A3 stuck low, words 8 to 15 alias onto 0 to 7 and the plan's
        march still passes, since every word holds the same data.
@@ -172,4 +174,5 @@ Nothing was simulated for them when they were raised.
      - SLEEP has a recovery time before CLK; an edge inside it does not
        count. The wake bench releases 100 ps before an edge and counts from
        the next.
-     - ``wake`` bench, first release.
+     - ``wake`` bench, first release. The other side of the window is not
+       tested yet (listed in the pending list).

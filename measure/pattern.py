@@ -2,12 +2,11 @@
 # pattern.py  march and data pairs: stimulus and figures
 # =============================================================================
 
-import os
 import sys
 
 import numpy as np
 
-from measure import raw, sequence
+from measure import sequence
 from measure.raw import RawError
 from measure.sequence import BITS, WORDS, Cycle
 
@@ -97,13 +96,6 @@ def sense_differentials(time, enable, bitlines, bitlines_bar, vdd, cycles):
     return found
 
 
-def supply(plot):
-    for name in ("i(vsupply)", "vsupply#branch"):
-        if name in plot:
-            return plot[name]
-    raise RawError("the run saved no current of vsupply")
-
-
 def figures(plot, vdd):
     run, march_end = cycles()
     time = sequence.vector(plot, "time")
@@ -126,7 +118,7 @@ def figures(plot, vdd):
         "errors": len(errors),
         "access_ns": max(value for _, value in access) * 1e9,
         "node_max_v": max(float(np.max(wave)) for wave in boosted),
-        "power_uw": power_uw(time, supply(plot), vdd, *march),
+        "power_uw": power_uw(time, sequence.supply_current(plot), vdd, *march),
         "write_pulse_min_ns": min(value for _, value in pulses),
         "sae_diff_min_mv": min(value for _, _, value in differentials),
     }, errors
@@ -138,20 +130,7 @@ def main(arguments):
         text = sequence.stimulus(run, "pattern_stimulus.sp  march and pairs, input sources")
         sys.stdout.write(text)
         return 0
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        plot = raw.read(os.path.join(folder, "pattern.raw"))[-1]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        found, errors = figures(plot, vdd)
-    except (RawError, KeyError, ValueError) as error:
-        print(f"pattern: {error}", file=sys.stderr)
-        return 1
-    for index, bit in errors[:20]:
-        print(f"* error: cycle {index} bit {bit}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return sequence.report("pattern", figures, "cycle {} bit {}".format)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

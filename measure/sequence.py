@@ -2,10 +2,13 @@
 # sequence.py  bench cycles, input waveforms and read checks
 # =============================================================================
 
+import os
+import sys
 from dataclasses import dataclass
 
 import numpy as np
 
+from measure import raw
 from measure.raw import RawError
 
 PERIOD = 25e-9
@@ -198,3 +201,32 @@ def access_times(time, clock, outputs, vdd, cycles):
             times.append((index, last - edge))
         previous = cycle.data
     return times
+
+
+# -----------------------------------------------------------------------------
+# Bench post step
+# -----------------------------------------------------------------------------
+
+def supply_current(plot):
+    for name in ("i(vsupply)", "vsupply#branch"):
+        if name in plot:
+            return plot[name]
+    raise RawError("the run saved no current of vsupply")
+
+
+def report(bench, figures, describe):
+    """Read BENCH.raw from the run folder, print each error found and each
+    figure; exit status 1 when the waveforms cannot be judged."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        plot = raw.read(os.path.join(folder, f"{bench}.raw"))[-1]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        found, errors = figures(plot, vdd)
+    except (RawError, KeyError, ValueError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for error in errors[:20]:
+        print("* error: " + describe(*error))
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -52,7 +52,8 @@ def snm(q, qb_of_q, qb, q_of_qb):
 def read_curve(path):
     """One sweep from ngspice's wrdata with wr_singlescale: input, output."""
     try:
-        text = open(path).read()
+        with open(path) as handle:
+            text = handle.read()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error.strerror}") from None
     rows = []

@@ -2,12 +2,11 @@
 # wake.py  sleep, three releases and 16 reads: stimulus and figures
 # =============================================================================
 
-import os
 import sys
 
 import numpy as np
 
-from measure import raw, sequence
+from measure import sequence
 from measure.raw import RawError
 from measure.sequence import BITS, EDGE, PERIOD, Cycle, edge_time
 
@@ -127,12 +126,7 @@ def figures(plot, vdd):
     time = sequence.vector(plot, "time")
     outputs = [sequence.vector(plot, f"q{bit}") for bit in range(BITS)]
     sleep = sequence.vector(plot, "sleep")
-    current = None
-    for name in ("i(vsupply)", "vsupply#branch"):
-        if name in plot:
-            current = plot[name]
-    if current is None:
-        raise RawError("the run saved no current of vsupply")
+    current = sequence.supply_current(plot)
     if time[-1] < edge_time(len(cycles)):
         raise RawError(f"the run ends at {time[-1]:.3e}, before the last edge")
 
@@ -158,20 +152,7 @@ def main(arguments):
     if arguments[:1] == ["stimulus"]:
         sys.stdout.write(stimulus())
         return 0
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        plot = raw.read(os.path.join(folder, "wake.raw"))[-1]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        found, errors = figures(plot, vdd)
-    except (RawError, KeyError, ValueError) as error:
-        print(f"wake: {error}", file=sys.stderr)
-        return 1
-    for kind, index, bit in errors[:20]:
-        print(f"* error: {kind} at cycle {index} bit {bit}")
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return sequence.report("wake", figures, "{} at cycle {} bit {}".format)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
