@@ -132,5 +132,6 @@ def main(arguments):
         return 0
     return sequence.report("pattern", figures, "cycle {} bit {}".format)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))

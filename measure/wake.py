@@ -154,5 +154,6 @@ def main(arguments):
         return 0
     return sequence.report("wake", figures, "{} at cycle {} bit {}".format)
 
+
 if __name__ == "__main__":
     sys.exit(main(sys.argv[1:]))
