@@ -232,6 +232,29 @@ pseudo-NMOS detector and a longer resistor give 7.1 ns at tt, 6.0 ns at
 ff_hot and 18.3 ns at ss_cold from WLUP to the end of the pulse (scratch
 bench of the control alone).
 
+2.17 Slow write of 0
+--------------------
+
+In the ``write`` bench of the sign-off run of 22 December 2026 (schematic),
+105 of the 200 samples flipped more than 4 ns after the WL reached 90%, the
+worst 16.2 ns at sf_hot, and the slow flips are writes of 0 (15.1 ns at
+fs_cold, sample 1). The bench clocks the data flip-flop 39 ns before it
+drives the bitlines, so the flip-flop is not the cause. A column bench at
+fs_cold showed BLB already at 0 V during a 6 ns flip, which points at the
+cell's pull-down against its access device. The cause is not confirmed and
+the row stays open.
+
+2.18 Bench faults found by the first full run
+---------------------------------------------
+
+The SNM sweep forced each cell node from 0 V to VDD, but on a read the cell
+runs from the boosted CPL, so the butterfly was cut off and at fs_cold 33
+samples gave curves that did not overlap. The sweep now runs to the CPL
+level. The pattern check failed at ss_cold when a WL crossed 90% at the very
+end of its cycle, and a read with no sense enable printed an infinite
+differential that the sign-off could not read. The first now ends the pulse
+at the cycle edge, and the second counts 0 mV.
+
 3. Simulation time
 ==================
 
