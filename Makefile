@@ -6,8 +6,8 @@ SHELL   := /bin/bash
 CORNER  ?= tt
 CONFIG  := signoff/tanboost.toml
 
-LEAVES  := bitcell replica_cell dff wl_booster cpl_booster row_switch row_decoder \
-           precharge write_driver sense_amp timing_control
+LEAVES  := bitcell replica_cell dff shift_latch wl_booster cpl_booster row_switch row_decoder \
+           precharge write_driver sense_amp timing_control periphery_pump
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 NETLIST := build/netlist

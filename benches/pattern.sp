@@ -108,11 +108,22 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 .save v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 .save v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
 .save v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
-.save v(xdut.vppwl) v(xdut.vppcpl) v(xdut.sae)
+.save v(xdut.vppwl) v(xdut.vppcpl) v(xdut.sae) v(xdut.vddh) v(xdut.cplrdy) v(xdut.wlup)
+.save v(xdut.xcolumn0.xprecharge.pb)
 .save i(vsupply)
 
+* Start from a sleep: the clamp latch is set, and the first release comes
+* at the end of the opening SLEEP pulse.
+.ic v(xdut.xcontrol.xwake.clampn)={vdd}
+
+* KLU factors this macro-sized matrix about four times faster than the
+* default solver. The time step is capped at 200 ps, because larger steps
+* across the idle clock edges end in a time step too small in the control's
+* latches, and 500 ps moves the write timer's end by 0.6 ns.
+.options klu
+
 .control
-tran 200p 2.212u
+tran 200p 2.212u 0 200p
 write pattern.raw
 .endc
 

@@ -6,15 +6,19 @@
 * ---------------------------------------------------------------------------
 .param vin=0
 .param vcm={vdd-0.06}
+.param vddh=1.3
 vsupply vdd  0 {vdd}
-vperiph vddp 0 {vdd}
-vclamp  clamp 0 0
+vpump   vddh 0 {vddh}
 vbl     bl   0 {vcm+vin/2}
 vblb    blb  0 {vcm-vin/2}
-vsae    sae_s 0 pwl(0 0 2n 0 2.1n {vdd})
+vsae    sae_s 0 pwl(0 0 2n 0 2.1n {vddh})
 rsae    sae_s sae 500
-xsa sae bl blb clamp q vddp vdd 0 sense_amp
+xsa sae bl blb q vddh vdd 0 sense_amp
+.ic v(q)=0 v(xsa.qn)={vdd}
+
 cq  q 0 10f
+xqp qload q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xqn qload q 0   0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .save v(xsa.o1) v(xsa.o2)
 
 * ---------------------------------------------------------------------------

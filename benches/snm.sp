@@ -6,26 +6,24 @@
 * ---------------------------------------------------------------------------
 * core with its loads, one read boost
 * ---------------------------------------------------------------------------
-* The core runs from its own source, which is turned off for the sweeps so
+* The core runs from its own sources, which are turned off for the sweeps so
 * that they solve the cell alone.
-vcore   vdd_core 0 {vdd}
+vcore   vdd_core  0 {vdd}
+vhigh   vddh_core 0 1.3
 vidle   idle 0 0
 
-* Read order: select and CPL select, CPL kick, then WL enable with its kick
-* once CPLRDY rises, as the control does.
-vsel    sel_drive    0 pwl(0 0 1n 0 1.1n {vdd})
-vcplsel cplsel_drive 0 pwl(0 0 1n 0 1.1n {vdd})
-vbcpl   bcpl_drive   0 pwl(0 0 2n 0 2.1n {vdd})
-.model handshake sw vt={vdd/2} vh=0.02 ron=1 roff=1e12
-swlen   vdd_core wlen_drive cplrdy 0 handshake
-rwlenoff wlen_drive 0 1meg
+* Read order at VDDH level: select, then CPL select with its kick, then WL
+* enable with its kick 5.5 ns later, the slowest CPLRDY (ss_cold) with margin.
+vsel    sel_drive    0 pwl(0 0 1n 0 1.1n 1.3)
+vcplsel cplsel_drive 0 pwl(0 0 1.3n 0 1.4n 1.3)
+vwlen   wlen_drive   0 pwl(0 0 6.8n 0 6.9n 1.3)
 rsel    sel_drive    sel    500
 rcplsel cplsel_drive cplsel 500
-rbcpl   bcpl_drive   bcpl   500
+rbcpl   cplsel_drive bcpl   500
 rwlen   wlen_drive   wlen   500
 rbwl    wlen_drive   bwl    500
 
-xcore bwl bcpl sel cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vdd_core 0 boost_core
+xcore bwl bcpl sel cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vddh_core vdd_core 0 boost_core
 
 xswitch1  idle idle idle vppwl vppcpl wl1  cpl1  vdd_core 0 row_switch
 xswitch2  idle idle idle vppwl vppcpl wl2  cpl2  vdd_core 0 row_switch
@@ -92,8 +90,9 @@ xcell bl_test bl_test wl_test cpl_test 0 bitcell
 
 * One node at a time is forced through a switched resistor, which gives
 * that half of the butterfly with the rest of the cell intact. The sweep
-* runs to the boosted CPL, the cell's own supply on a read.
-vforce  force 0 0
+* runs to the boosted CPL, the cell's own supply on a read, as a slow ramp:
+* a DC sweep of the same deck takes five times as long.
+vforce  force 0 pwl(0 0 152n {1.9 * vdd})
 rforceq force xcell.q  1e12
 rforceb force xcell.qb 1e12
 
@@ -101,7 +100,7 @@ rforceb force xcell.qb 1e12
 
 .control
 set wr_singlescale
-tran 100p 60n
+tran 100p 16n
 let wl_peak = vecmax(v(wl0))
 let at_peak = v(wl0) ge wl_peak
 let cpl_at_peak = vecmax(at_peak * v(cpl0))
@@ -111,15 +110,23 @@ set wl_peak = "$&wl_peak"
 set cpl_at_peak = "$&cpl_at_peak"
 
 alter vcore dc = 0
+alter vhigh dc = 0
 alter vwl dc = $wl_peak
 alter vcpl dc = $cpl_at_peak
+alter @vforce[pwl] = [ 0 0 152n $cpl_at_peak ]
 alter rforceq = 1e-3
-dc vforce 0 $cpl_at_peak 10m
-wrdata snm_right.txt v(xcell.qb)
+tran 1n 152n 0 1n
+let node_in = v(xcell.q)
+let node_out = v(xcell.qb)
+setscale node_in
+wrdata snm_right.txt node_out
 alter rforceq = 1e12
 alter rforceb = 1e-3
-dc vforce 0 $cpl_at_peak 10m
-wrdata snm_left.txt v(xcell.q)
+tran 1n 152n 0 1n
+let node_in = v(xcell.qb)
+let node_out = v(xcell.q)
+setscale node_in
+wrdata snm_left.txt node_out
 .endc
 
 .end

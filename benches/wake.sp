@@ -97,11 +97,12 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 * ---------------------------------------------------------------------------
 * long-sleep leakage
 * ---------------------------------------------------------------------------
-* A sleep of a microsecond leaves VDDP and the bitlines charged at the slow
-* corners. The bleed pulls them to ground before the second and third
-* releases, as a sleep between frames would, and opens 30 ns before each.
+* A sleep of a microsecond leaves VDDH, RBL and the bitlines charged at the
+* slow corners. These switches stand for the leakage of a sleep between
+* frames: they pull those nodes to ground before the second and third
+* releases and open 30 ns before each.
 .model bleed_switch sw vt=0.4 vh=0.05 ron=5k roff=1e13
-sbleed0  xdut.vddp   0 bleed 0 bleed_switch
+sbleed0  xdut.vddh   0 bleed 0 bleed_switch
 sbleed1  xdut.rbl    0 bleed 0 bleed_switch
 sbleed2  xdut.bl0    0 bleed 0 bleed_switch
 sbleed3  xdut.bl1    0 bleed 0 bleed_switch
@@ -137,10 +138,24 @@ sbleed32 xdut.blb14  0 bleed 0 bleed_switch
 sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 
 .save v(clk) v(sleep) v(bleed) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(xdut.vddp) v(xdut.clamp) v(xdut.sae) v(xdut.rbl) i(vsupply)
+.save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
+.save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.save v(xdut.cpl0) v(xdut.cpl1) v(xdut.cpl2) v(xdut.cpl3) v(xdut.cpl4) v(xdut.cpl5) v(xdut.cpl6) v(xdut.cpl7)
+.save v(xdut.cpl8) v(xdut.cpl9) v(xdut.cpl10) v(xdut.cpl11) v(xdut.cpl12) v(xdut.cpl13) v(xdut.cpl14) v(xdut.cpl15)
+.save v(xdut.vddh) v(xdut.xcontrol.clamp) v(xdut.sae) v(xdut.rbl) v(xdut.xcolumn0.xprecharge.pb) i(vsupply)
+
+* Asleep from the start, with VDDH up and the access latches set, the
+* worst state for the clamps to hold and the release to clear.
+.ic v(xdut.xcontrol.xwake.clampn)={vdd} v(xdut.vddh)={vdd}
+.ic v(xdut.xcontrol.xphase.runl)={vdd} v(xdut.xcontrol.xphase.kc)={vdd}
+.ic v(xdut.xcontrol.xphase.kw)={vdd} v(xdut.xcontrol.xphase.sa)={vdd}
+
+* KLU factors this macro-sized matrix about four times faster than the
+* default solver.
+.options klu
 
 .control
-tran 200p 1.69u
+tran 200p 1.69u 0 200p
 write wake.raw
 .endc
 

@@ -5,24 +5,28 @@
 .include spice/column.spice
 
 * ---------------------------------------------------------------------------
-* supply and drive
+* supplies and drive, control inputs at VDDH level
 * ---------------------------------------------------------------------------
-vsupply vdd 0 {vdd}
+vsupply vdd  0 {vdd}
+vhigh   vddh 0 1.3
 
-* Two writes, 1 then 0, 60 ns apart. The data flop is clocked 39 ns before
-* the bitlines are driven, because its clock-to-Q reaches 37 ns at ss_cold.
-vclkp   clkp_drive   0 pwl(0 0 1n 0 1.1n {vdd} 30n {vdd} 30.1n 0 61n 0 61.1n {vdd} 90n {vdd} 90.1n 0)
-vd      d_drive      0 pwl(0 0 0.5n 0 0.6n {vdd} 60.5n {vdd} 60.6n 0)
-vpre_b  pre_b_drive  0 pwl(0 0 40n 0 40.1n {vdd} 56n {vdd} 56.1n 0 100n 0 100.1n {vdd} 116n {vdd} 116.1n 0)
-vwden   wden_drive   0 pwl(0 0 40n 0 40.1n {vdd} 55n {vdd} 55.1n 0 100n 0 100.1n {vdd} 115n {vdd} 115.1n 0)
-vsel    sel_drive    0 pwl(0 0 40n 0 40.1n {vdd} 55n {vdd} 55.1n 0 100n 0 100.1n {vdd} 115n {vdd} 115.1n 0)
-vwlen   wlen_drive   0 pwl(0 0 42n 0 42.1n {vdd} 54n {vdd} 54.1n 0 102n 0 102.1n {vdd} 114n {vdd} 114.1n 0)
-vboost  boost_drive  0 pwl(0 0 42n 0 42.1n {vdd} 52n {vdd} 52.1n 0 102n 0 102.1n {vdd} 112n {vdd} 112.1n 0)
+* Two writes, 1 then 0, each launched at an edge (15 ns and 45 ns) where
+* the data latch closes. D is set up 13 ns before each edge, as the
+* macro's inputs change at the falling edge before it. WDEN drives the
+* bitlines 0.3 ns after the edge, the WL is enabled and kicked 1 ns later
+* and held 8 ns, the longest WLUP at ss_cold with margin.
+vd      d_drive      0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0)
+vle     le_drive     0 pwl(0 1.3 15n 1.3 15.1n 0 30n 0 30.1n 1.3 45n 1.3 45.1n 0 60n 0 60.1n 1.3)
+vpre    pre_drive    0 pwl(0 1.3 15n 1.3 15.1n 0 28n 0 28.1n 1.3 45n 1.3 45.1n 0 58n 0 58.1n 1.3)
+vwden   wden_drive   0 pwl(0 0 15.3n 0 15.4n 1.3 27n 1.3 27.1n 0 45.3n 0 45.4n 1.3 57n 1.3 57.1n 0)
+vsel    sel_drive    0 pwl(0 0 15.3n 0 15.4n 1.3 27n 1.3 27.1n 0 45.3n 0 45.4n 1.3 57n 1.3 57.1n 0)
+vwlen   wlen_drive   0 pwl(0 0 16.3n 0 16.4n 1.3 26.3n 1.3 26.4n 0 46.3n 0 46.4n 1.3 56.3n 1.3 56.4n 0)
+vboost  boost_drive  0 pwl(0 0 16.3n 0 16.4n 1.3 24.3n 1.3 24.4n 0 46.3n 0 46.4n 1.3 54.3n 1.3 54.4n 0)
 vidle   idle         0 0
 
-rclkp   clkp_drive  clkp   500
 rd      d_drive     d      500
-rpre_b  pre_b_drive pre_b  500
+rle     le_drive    le     500
+rpre    pre_drive   pre    500
 rwden   wden_drive  wden   500
 rsel    sel_drive   sel    500
 rwlen   wlen_drive  wlen   500
@@ -31,7 +35,7 @@ rboost  boost_drive boost  500
 * ---------------------------------------------------------------------------
 * boost core: WL booster and row 0's switch, CPL booster idle
 * ---------------------------------------------------------------------------
-xcore boost idle sel idle wlen wlup cplrdy vppwl vppcpl wl cpl vdd 0 boost_core
+xcore boost idle sel idle wlen wlup cplrdy vppwl vppcpl wl cpl vddh vdd 0 boost_core
 
 * the other rows' switches, deselected, on the same rails
 xswitch1  idle idle idle vppwl vppcpl wl1  cpl1  vdd 0 row_switch
@@ -58,7 +62,7 @@ xrow bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + rbl wl cpl 0 array_row
 crbl rbl 0 13f
 
-xcolumn pre_b clkp d wden 0 0 bl0 blb0 q vdd vdd 0 column
+xcolumn pre le d wden 0 bl0 blb0 q vddh vdd 0 column
 
 * bitline wire, and the drains of 15 unselected access devices (3 fF)
 cwire_bl0  bl0  0 16f
@@ -131,7 +135,7 @@ cwire_blb15 blb15 0 16f
 .save v(wl) v(xrow.xcell0.q) v(xrow.xcell0.qb) v(vppwl)
 
 .control
-tran 50p 120n
+tran 50p 65n 0 200p
 write write.raw
 .endc
 

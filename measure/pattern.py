@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import sequence
+from measure import order, sequence
 from measure.raw import RawError
 from measure.sequence import BITS, WORDS, Cycle
 
@@ -14,6 +14,11 @@ PAIRS = "1011001010"
 PAIR_WORD = 15
 PAIR_DATA = {"1": 0x5555, "0": 0xAAAA}
 ONES = (1 << BITS) - 1
+
+# Column 0's precharge gate stands for every column's, and the pump's
+# flying-capacitor top plates join the boosted nodes in node_max_v.
+PRECHARGE_GATE = "xdut.xcolumn0.xprecharge.pb"
+PUMP_NODES = ()
 
 
 def cycles():
@@ -102,11 +107,19 @@ def figures(plot, vdd):
     outputs = [sequence.vector(plot, f"q{bit}") for bit in range(BITS)]
     wordlines = [sequence.vector(plot, f"xdut.wl{row}") for row in range(WORDS)]
     boosted = [sequence.vector(plot, name) for name in ("xdut.vppwl", "xdut.vppcpl")]
-    boosted += wordlines + [sequence.vector(plot, f"xdut.cpl{row}") for row in range(WORDS)]
+    boosted += wordlines
     if time[-1] < sequence.edge_time(len(run)):
         raise RawError(f"the run ends at {time[-1]:.3e}, before the last edge")
 
+    cpls = [sequence.vector(plot, f"xdut.cpl{row}") for row in range(WORDS)]
+    vddh = sequence.vector(plot, "xdut.vddh")
+    boosted += cpls + [vddh]
+    boosted += [sequence.vector(plot, name) for name in PUMP_NODES]
+
     errors = sequence.read_errors(time, outputs, vdd, run)
+    faults = order.faults(time, wordlines, cpls, sequence.vector(plot, PRECHARGE_GATE), vdd, run)
+    ready = [sequence.vector(plot, name) for name in ("xdut.cplrdy", "xdut.wlup")]
+    margins = sequence.rest_margins(time, ready, run, vdd)
     access = sequence.access_times(time, sequence.vector(plot, "clk"), outputs, vdd, run)
     pulses = write_pulses(time, wordlines, run)
     differentials = sense_differentials(
@@ -121,7 +134,10 @@ def figures(plot, vdd):
         "power_uw": power_uw(time, sequence.supply_current(plot), vdd, *march),
         "write_pulse_min_ns": min(value for _, value in pulses),
         "sae_diff_min_mv": min(value for _, _, value in differentials),
-    }, errors
+        "order_faults": len(faults),
+        "vddh_edge_min_v": min(sequence.levels_at_edges(time, vddh, sequence.OPENING_IDLE, len(run))),
+        "rest_margin_ns": min(value for _, value in margins),
+    }, errors, faults
 
 
 def main(arguments):

@@ -207,6 +207,35 @@ def access_times(time, clock, outputs, vdd, cycles):
 # Bench post step
 # -----------------------------------------------------------------------------
 
+def levels_at_edges(time, wave, first, last):
+    """A wave's value at each rising edge from index first to last."""
+    return [value_at(time, wave, edge_time(index)) for index in range(first, last + 1)]
+
+
+def rest_margins(time, ready, cycles, vdd):
+    """For each access, the time from the last instant in its cycle at
+    which a booster's ready signal is still above VDD/2 to the next rising
+    edge, in ns. A booster still up at that edge gives 0."""
+    margins = []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "idle":
+            continue
+        start, stop = edge_time(index), edge_time(index + 1)
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise RawError(f"no time points in cycle {index}")
+        up = np.zeros(np.count_nonzero(window), dtype=bool)
+        for wave in ready:
+            up |= wave[window] > vdd / 2
+        if up[-1]:
+            margins.append((index, 0.0))
+            continue
+        hits = np.flatnonzero(up)
+        last = time[window][hits[-1] + 1] if hits.size else start
+        margins.append((index, (stop - last) * 1e9))
+    return margins
+
+
 def supply_current(plot):
     for name in ("i(vsupply)", "vsupply#branch"):
         if name in plot:
@@ -215,18 +244,21 @@ def supply_current(plot):
 
 
 def report(bench, figures, describe):
-    """Read BENCH.raw from the run folder, print each error found and each
-    figure; exit status 1 when the waveforms cannot be judged."""
+    """Read BENCH.raw from the run folder, print each error and ordering
+    fault found and each figure; exit status 1 when the waveforms cannot be
+    judged."""
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         plot = raw.read(os.path.join(folder, f"{bench}.raw"))[-1]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        found, errors = figures(plot, vdd)
+        found, errors, order = figures(plot, vdd)
     except (RawError, KeyError, ValueError) as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
     for error in errors[:20]:
         print("* error: " + describe(*error))
+    for index, text in order[:20]:
+        print(f"* order: cycle {index}: {text}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     return 0

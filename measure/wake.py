@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure import sequence
+from measure import order, sequence
 from measure.raw import RawError
 from measure.sequence import BITS, EDGE, PERIOD, Cycle, edge_time
 
@@ -17,7 +17,7 @@ WORDS = (0xFFFF, 0x1234, 0xEDCB, 0x5A5A, 0xA5A5, 0x0F0F, 0xF0F0, 0x3C3C,
 Q_PRESET = 0x0000
 
 # Releases: the edge index near which SLEEP falls, its offset from that
-# edge, the addresses read after it, and whether VDDP is bled first.
+# edge, the addresses read after it, and whether VDDH is bled first.
 RELEASES = (
     (4, -100e-12, range(0, 6), False),
     (30, 6e-9, range(6, 11), True),
@@ -61,7 +61,7 @@ def preload():
             lines.append(f".ic v({cell}.q)={'{vdd}' if one else 0} v({cell}.qb)={0 if one else '{vdd}'}")
     for bit in range(BITS):
         one = Q_PRESET >> bit & 1
-        latch = f"xdut.xcolumn{bit}.xsa.lqb"
+        latch = f"xdut.xcolumn{bit}.xsense.qn"
         lines.append(f".ic v(q{bit})={'{vdd}' if one else 0} v({latch})={0 if one else '{vdd}'}")
     return lines
 
@@ -130,6 +130,11 @@ def figures(plot, vdd):
     if time[-1] < edge_time(len(cycles)):
         raise RawError(f"the run ends at {time[-1]:.3e}, before the last edge")
 
+    wordlines = [sequence.vector(plot, f"xdut.wl{row}") for row in range(BITS)]
+    cpls = [sequence.vector(plot, f"xdut.cpl{row}") for row in range(BITS)]
+    gate = sequence.vector(plot, "xdut.xcolumn0.xprecharge.pb")
+    faults = order.faults(time, wordlines, cpls, gate, vdd, cycles)
+
     errors = [("read", index, bit) for index, bit in sequence.read_errors(time, outputs, vdd, cycles)]
     wakes, previous = [], Q_PRESET
     for release, first_read in releases:
@@ -145,7 +150,8 @@ def figures(plot, vdd):
         "wake_ns": max(wakes) * 1e9,
         "errors": len(errors),
         "standby_ua": standby_ua(time, current, releases[-1][0]),
-    }, errors
+        "order_faults": len(faults),
+    }, errors, faults
 
 
 def main(arguments):

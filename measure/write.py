@@ -11,7 +11,7 @@ from measure import raw, sequence
 from measure.raw import RawError
 
 # The write bench's two writes: window start, window end, value written.
-WRITES = ((0.0, 60e-9, 1), (60e-9, 120e-9, 0))
+WRITES = ((0.0, 30e-9, 1), (30e-9, 65e-9, 0))
 
 
 def flip_time(time, wordline, q, qb, start, stop, value):

@@ -3,13 +3,13 @@
 *******************************************************************************
 
 .subckt boost_core BOOST_WL BOOST_CPL SEL0 CPLSEL WLEN WLUP CPLRDY VPPWL
-+ VPPCPL WL0 CPL0 VDD VSS
++ VPPCPL WL0 CPL0 VDDH VDD VSS
 
 *------------------------------------------------------------------------------
 * boosters
 *------------------------------------------------------------------------------
-xwl    BOOST_WL  WLUP    VPPWL   VDD VSS wl_booster
-xcpl   BOOST_CPL CPLRDY  VPPCPL  VDD VSS cpl_booster
+xwl    BOOST_WL  WLUP           VPPWL   VDDH VDD VSS wl_booster
+xcpl   BOOST_CPL CPLSEL CPLRDY  VPPCPL  VDDH VDD VSS cpl_booster
 
 *------------------------------------------------------------------------------
 * row 0 switch

@@ -2,8 +2,8 @@
 * ===========================================================================
 * The bitcells are placed in the array, so a column holds only its periphery.
 
-.subckt column PRE_B CLKP D WDEN SAE CLAMP BL BLB Q VDDP VDD VSS
-xpre PRE_B BL BLB VDDP precharge
-xwd  CLKP D WDEN BL BLB VDDP VSS write_driver
-xsa  SAE BL BLB CLAMP Q VDDP VDD VSS sense_amp
+.subckt column PRE LE D WDEN SAE BL BLB Q VDDH VDD VSS
+xprecharge PRE BL BLB VDDH VDD VSS precharge
+xwrite     LE D WDEN BL BLB VDDH VDD VSS write_driver
+xsense     SAE BL BLB Q VDDH VDD VSS sense_amp
 .ends

@@ -59,9 +59,13 @@ def ideal_run(short_write=None, wrong_read=None):
     for row in range(16):
         vectors[f"v(xdut.wl{row})"] = step(time, *wordline_steps[row], 0.0)
         vectors[f"v(xdut.cpl{row})"] = np.full_like(time, VDD)
-    vectors["v(xdut.cpl3)"][100] = 1.5
     vectors["v(xdut.vppwl)"] = np.full_like(time, VDD)
     vectors["v(xdut.vppcpl)"] = np.full_like(time, VDD)
+    vectors["v(xdut.vppcpl)"][100] = 1.5
+    vectors["v(xdut.vddh)"] = np.full_like(time, 1.3)
+    vectors["v(xdut.cplrdy)"] = np.zeros_like(time)
+    vectors["v(xdut.wlup)"] = np.zeros_like(time)
+    vectors["v(xdut.xcolumn0.xprecharge.pb)"] = np.full_like(time, VDD)
     vectors["v(xdut.sae)"] = step(time, *sae_steps, 0.0)
     for bit in range(16):
         times, levels, times_bar, levels_bar = bl_steps[bit]
@@ -82,19 +86,40 @@ class Figures(unittest.TestCase):
         return raw.read(os.path.join(folder, "pattern.raw"))[-1]
 
     def test_ideal_macro(self):
-        found, errors = pattern.figures(self.plot(self.vectors), VDD)
+        found, errors, faults = pattern.figures(self.plot(self.vectors), VDD)
         self.assertEqual(errors, [])
+        self.assertEqual(faults, [])
         self.assertEqual(found["errors"], 0)
         self.assertAlmostEqual(found["access_ns"], 4.05, delta=0.06)
         self.assertAlmostEqual(found["node_max_v"], 1.5, places=6)
         self.assertAlmostEqual(found["power_uw"], 8.0, places=3)
         self.assertAlmostEqual(found["write_pulse_min_ns"], 6.92, delta=0.06)
         self.assertAlmostEqual(found["sae_diff_min_mv"], 200.0, delta=1.0)
+        self.assertEqual(found["order_faults"], 0)
+        self.assertAlmostEqual(found["vddh_edge_min_v"], 1.3, places=6)
+        self.assertAlmostEqual(found["rest_margin_ns"], 25.0, places=6)
+
+    def test_lowest_vddh_at_a_rising_edge(self):
+        run, _ = pattern.cycles()
+        for index in (sequence.OPENING_IDLE, len(run) - 1):
+            vectors = dict(self.vectors)
+            time = vectors["time"]
+            sag = np.abs(time - edge_time(index)) < 1e-9
+            vectors["v(xdut.vddh)"] = np.where(sag, 1.1, 1.3)
+            found, _, _ = pattern.figures(self.plot(vectors), VDD)
+            self.assertAlmostEqual(found["vddh_edge_min_v"], 1.1, places=6)
+
+    def test_wordline_with_precharge_on_is_an_ordering_fault(self):
+        vectors = dict(self.vectors)
+        vectors["v(xdut.xcolumn0.xprecharge.pb)"] = np.zeros_like(vectors["time"])
+        found, _, faults = pattern.figures(self.plot(vectors), VDD)
+        self.assertEqual(found["order_faults"], len(self.writes))
+        self.assertEqual([index for index, _ in faults], self.writes)
 
     def test_short_write_first_or_last(self):
         for index in (self.writes[0], self.writes[-1]):
             vectors, _ = ideal_run(short_write=index)
-            found, _ = pattern.figures(self.plot(vectors), VDD)
+            found, _, _ = pattern.figures(self.plot(vectors), VDD)
             self.assertAlmostEqual(found["write_pulse_min_ns"], 2.92, delta=0.06)
 
     def test_wrong_read_counts_and_turns_the_differential(self):
@@ -102,7 +127,7 @@ class Figures(unittest.TestCase):
         reads = [index for index, cycle in enumerate(run) if cycle.kind == "read"]
         for index in (reads[0], reads[-1]):
             vectors, _ = ideal_run(wrong_read=index)
-            found, errors = pattern.figures(self.plot(vectors), VDD)
+            found, errors, _ = pattern.figures(self.plot(vectors), VDD)
             self.assertEqual(errors, [(index, 7)])
             self.assertAlmostEqual(found["sae_diff_min_mv"], -200.0, delta=1.0)
 
@@ -114,7 +139,7 @@ class Figures(unittest.TestCase):
         sae = vectors["v(xdut.sae)"].copy()
         sae[time >= edge_time(last)] = 0.0
         vectors["v(xdut.sae)"] = sae
-        found, _ = pattern.figures(self.plot(vectors), VDD)
+        found, _, _ = pattern.figures(self.plot(vectors), VDD)
         self.assertEqual(found["sae_diff_min_mv"], 0.0)
 
     def test_write_rising_at_the_window_end(self):
@@ -149,7 +174,8 @@ class Figures(unittest.TestCase):
         self.assertEqual(self.main(folder, text), 0)
         names = [line.split(" = ")[0] for line in text.getvalue().splitlines()]
         self.assertEqual(names, ["errors", "access_ns", "node_max_v", "power_uw",
-                                 "write_pulse_min_ns", "sae_diff_min_mv"])
+                                 "write_pulse_min_ns", "sae_diff_min_mv", "order_faults",
+                                 "vddh_edge_min_v", "rest_margin_ns"])
 
     def main(self, folder, out=None):
         saved = dict(os.environ)

@@ -43,6 +43,10 @@ def ideal_run(slow_first_read=None, lost_bit=None, standby=-0.5e-6):
             levels.insert(last + 1, VDD - levels[last])
         vectors[f"v(q{bit})"] = step(time, times, levels, 0.0)
     vectors["i(vsupply)"] = np.where(sleep > VDD / 2, standby, -20e-6)
+    for row in range(16):
+        vectors[f"v(xdut.wl{row})"] = np.zeros_like(time)
+        vectors[f"v(xdut.cpl{row})"] = np.full_like(time, VDD)
+    vectors["v(xdut.xcolumn0.xprecharge.pb)"] = np.full_like(time, VDD)
     return vectors, releases
 
 
@@ -50,7 +54,7 @@ class Figures(unittest.TestCase):
     def figures(self, vectors):
         folder = tempfile.mkdtemp()
         write_raw(os.path.join(folder, "wake.raw"), vectors)
-        return wake.figures(raw.read(os.path.join(folder, "wake.raw"))[-1], VDD)
+        return wake.figures(raw.read(os.path.join(folder, "wake.raw"))[-1], VDD)[:2]
 
     def test_ideal_macro(self):
         vectors, releases = ideal_run()
@@ -59,6 +63,17 @@ class Figures(unittest.TestCase):
         # the first release is worst: 100 ps before an edge, read on the third edge after it
         self.assertAlmostEqual(found["wake_ns"], 75.1 + 8.05, delta=0.06)
         self.assertAlmostEqual(found["standby_ua"], 0.5, places=4)
+
+    def test_wordline_raised_while_asleep_is_an_ordering_fault(self):
+        vectors, releases = ideal_run()
+        time = vectors["time"]
+        release = releases[-1][0]
+        vectors["v(xdut.wl4)"] = step(time, [release - 60e-9, release - 59e-9], [0.7, 0.0], 0.0)
+        folder = tempfile.mkdtemp()
+        write_raw(os.path.join(folder, "wake.raw"), vectors)
+        found, _, faults = wake.figures(raw.read(os.path.join(folder, "wake.raw"))[-1], VDD)
+        self.assertEqual(found["order_faults"], 1)
+        self.assertIn("WL4 above VDD/2 in an idle cycle", faults[0][1])
 
     def test_worst_release_either_order(self):
         _, releases = ideal_run()

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"}
+V {}
+S {}
+E {}
+
+B 4 -60 -10 60 90 {}
+T {@symname} -55 95 0 0 0.25 0.25 {}
+T {@name} -55 -30 0 0 0.25 0.25 {}
+B 5 -82.5 7.5 -77.5 12.5 {name=WTGO dir=inout}
+L 4 -80 10 -60 10 {}
+T {WTGO} -55 4 0 0 0.15 0.15 {}
+B 5 -82.5 27.5 -77.5 32.5 {name=WTDONE dir=inout}
+L 4 -80 30 -60 30 {}
+T {WTDONE} -55 24 0 0 0.15 0.15 {}
+B 5 -82.5 47.5 -77.5 52.5 {name=VDDH dir=inout}
+L 4 -80 50 -60 50 {}
+T {VDDH} -55 44 0 0 0.15 0.15 {}
+B 5 -82.5 67.5 -77.5 72.5 {name=VSS dir=inout}
+L 4 -80 70 -60 70 {}
+T {VSS} -55 64 0 0 0.15 0.15 {}
