@@ -8,7 +8,8 @@
 *------------------------------------------------------------------------------
 * Rising CLK edges start at te + k*tp. Pump A is released 100 ps before the
 * edge at 60 ns and pump B 6 ns after it; PREH falls at 85 ns for both, the
-* first edge at least 4 ns after either release.
+* first edge at least 4 ns after either release. The rail is loaded until
+* tidle, idles for 20 cycles and is asleep from tsleep.
 .param tr     = 100p
 .param tp     = 25n
 .param te     = 10n
@@ -16,8 +17,8 @@
 .param trelb  = 66n
 .param tpreh  = 85n
 .param tidle  = 560n
-.param tsleep = 810n
-.param tend   = 1060n
+.param tsleep = 1060n
+.param tend   = 1310n
 
 .csparam vddc   = {vdd}
 .csparam tend_c = {tend}
@@ -51,14 +52,15 @@ xpb clkb wakeb prehb vddhb vddb 0 periphery_pump
 *------------------------------------------------------------------------------
 * VDDH logic stand-in
 *------------------------------------------------------------------------------
-* 50 uA for the first 10 ns after each rising edge, from the release until
-* tidle. CMOS logic draws charge in proportion to its rail, so below 1.25 V
-* the sink scales with VDDH; at 1.25 V and above it is the full 0.5 pC a cycle.
+* 100 uA for the first 10 ns after each rising edge, from the release until
+* tidle, 40 uA on average. CMOS logic draws charge in proportion to its
+* rail, so below 1.25 V the sink scales with VDDH; at 1.25 V and above it is
+* the full 1.0 pC a cycle.
 vwin    win    0 pulse(0 1 {te+tr/2} {tr} {tr} {10n-tr} {tp})
 vloaded loaded 0 pwl(0 0 {trela} 0 {trela+tr} 1 {tidle} 1 {tidle+tr} 0)
 
-bloada vddha 0 i = 50u * v(win) * v(loaded) * min(1, max(v(vddha), 0) / 1.25)
-bloadb vddhb 0 i = 50u * v(win) * v(loaded) * min(1, max(v(vddhb), 0) / 1.25)
+bloada vddha 0 i = 100u * v(win) * v(loaded) * min(1, max(v(vddha), 0) / 1.25)
+bloadb vddhb 0 i = 100u * v(win) * v(loaded) * min(1, max(v(vddhb), 0) / 1.25)
 
 cwirea vddha 0 100f
 cdeca  vddha 0 300f
@@ -88,7 +90,7 @@ let vddh_start_v = min(starta, startb)
 let edge_min = 10
 let k = 0
 while k < 15
-  let tk = 210n + k * 25n
+  let tk = 210n + k * 25n - 50p
   meas tran edgea find v(vddha) at=$&tk
   meas tran edgeb find v(vddhb) at=$&tk
   let edge_min = min(edge_min, min(edgea, edgeb))
@@ -97,8 +99,8 @@ end
 let vddh_edge_min_v = edge_min
 
 * unloaded rail
-meas tran idlea max v(vddha) from=560n to=810n
-meas tran idleb max v(vddhb) from=560n to=810n
+meas tran idlea max v(vddha) from=560n to=1060n
+meas tran idleb max v(vddhb) from=560n to=1060n
 let vddh_idle_max_v = max(idlea, idleb)
 
 * highest pump node over the run
@@ -112,11 +114,17 @@ meas tran pwra avg i(vdda) from=360n to=560n
 meas tran pwrb avg i(vddb) from=360n to=560n
 let pump_power_uw = -(pwra + pwrb) / 2 * vd * 1e6
 
+* VDD power with no load, 16 cycles once the rail has settled. The pump
+* skips most of these cycles, so the window is long.
+meas tran idlepa avg i(vdda) from=660n to=1060n
+meas tran idlepb avg i(vddb) from=660n to=1060n
+let pump_idle_uw = -(idlepa + idlepb) / 2 * vd * 1e6
+
 * sleep current: long sleep before the release, and four cycles after 150 ns asleep
 meas tran sleep0a avg i(vdda) from=9n to=59n
 meas tran sleep0b avg i(vddb) from=9n to=59n
-meas tran sleep1a avg i(vdda) from=960n to=1060n
-meas tran sleep1b avg i(vddb) from=960n to=1060n
+meas tran sleep1a avg i(vdda) from=1210n to=1310n
+meas tran sleep1b avg i(vddb) from=1210n to=1310n
 let sleep_ua = -min(min(sleep0a, sleep0b), min(sleep1a, sleep1b)) * 1e6
 
 * charge into the CLK pin over one rising edge while awake
@@ -130,6 +138,7 @@ echo "vddh_edge_min_v = $&vddh_edge_min_v"
 echo "vddh_idle_max_v = $&vddh_idle_max_v"
 echo "node_max_v = $&node_max_v"
 echo "pump_power_uw = $&pump_power_uw"
+echo "pump_idle_uw = $&pump_idle_uw"
 echo "sleep_ua = $&sleep_ua"
 echo "clk_load_ff = $&clk_load_ff"
 .endc

@@ -49,11 +49,12 @@ covers the finding, or says that none does yet.
      - ``pattern`` rows ``write_pulse`` (at least 5 ns) and ``sense_margin``
        (at least 120 mV at SAE).
    * - R4
-     - Wake dropped the WL clamp at once while VDDP ramped, so a decoder in an
+     - Wake dropped the WL clamp at once while the periphery rail ramped, so a decoder in an
        arbitrary state could raise a WL onto bitlines near 0 V.
      - serious
-     - Always-on clamps from SLEEP rising until an always-on counter has seen
-       two rising edges after the release.
+     - Always-on clamps from the sampled SLEEP until an always-on counter has
+       seen two rising edges after the release; the clamp also resets every
+       VDDH latch.
      - ``wake`` bench: three releases (one 100 ps before an edge), latches
        preset, every one of the 256 bits read back.
    * - R5
@@ -104,13 +105,16 @@ covers the finding, or says that none does yet.
      - StrongARM outputs fall with VDDP in sleep and set the SR latch to an
        illegal state.
      - minor
-     - Always-on SR latch with inputs isolated by CLAMP.
+     - Always-on SR latch whose inputs are enabled only while SAE is high;
+       SAE is clamped low from sleep until the wake sequence ends.
      - ``wake`` bench checks Q just before each release.
    * - M3
      - Level-sensitive capture would see the next cycle's inputs, which the
        benches change at the falling edge.
      - minor
-     - Inputs captured by edge-triggered flip-flops.
+     - Inputs captured by latches that are open only while CLK is low and no
+       access runs, so they hold from the rising edge to the end of the
+       access.
      - ``pattern``, whose inputs change at every falling edge.
    * - M4
      - Kit standard cells use pfet_01v8_hvt and are too weak as bench drivers.
@@ -119,7 +123,140 @@ covers the finding, or says that none does yet.
        inverter of pfet_01v8 and nfet_01v8.
      - Every bench.
 
-2. Cases from the second reading
+2. Findings on the first circuit and the revised plan
+=====================================================
+
+The first circuit was read as netlists and in short runs, and the revised
+plan (two supply domains) was read again. The table keeps each finding with
+the change made and what covers it now. Where nothing covers a finding yet,
+the last column says so, and the item is in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Static periphery on 0.8 V cannot make the 25 ns cycle at ss_cold
+       (FO4 10 ns); every access of the first circuit took two cycles at tt.
+     - serious
+     - Periphery logic on VDDH from ``periphery_pump``; wide loads (LE,
+       WDEN, precharge gates, SR latch, Q) charged from VDD.
+     - ``function_tt`` and ``pattern``; ``pump`` bench; the pattern prints
+       the lowest VDDH at a rising edge (its row is not yet added).
+   * - R12
+     - A deselected row's WL driver stayed on through a weak keeper, so the
+       next access to another row drained VPPWL.
+     - serious
+     - Every row-switch shifter output driven both ways on its own rail; the
+       WL is pulled off by a node powered from SEL as soon as WLEN falls.
+     - ``cpl`` bench (read of row 0, read of row 1, write of row 0;
+       ``wl_off_ns``, ``wl_idle_max_v``); the ordering check of ``pattern``.
+   * - R13
+     - The WL booster's restore drooped 233 mV at the sf 0 C crossing.
+     - serious
+     - Plates fall with the precharge switches off, and the switches close
+       once the plates are below about 0.15 V. This departs from rule 5 and
+       the schematics give the reason.
+     - ``restore_droop`` at every corner. The crossing run is outside CI and
+       not yet recorded (pending).
+   * - R14
+     - A stale CPLRDY launched the next WL kick before the CPL was boosted.
+     - serious
+     - CPLRDY and WLUP fall only at rest, and the control starts a kick only
+       when both are low on both edges of their shifters.
+     - ``cpl`` bench back-to-back reads; ``pattern`` ordering check.
+   * - R15
+     - The write bench set D 0.4 ns before the data flip-flop's clock, and
+       the slow flips were writes that never happened.
+     - serious
+     - D is set up 13 ns before the data latch closes.
+     - ``write`` bench. The missed-write figure and the check of the
+       opposite value before the WL rises are not built yet (pending).
+   * - R16
+     - Rail wire estimates sit inside the cell that is to be drawn.
+     - serious
+     - Not done; they move with the drawn core.
+     - Nothing yet (pending, with the drawn core).
+   * - R17
+     - A replica detector on VDDH would trip at a level that follows VDDH.
+     - serious
+     - nfet_01v8_lvt pair comparing RBL with 0.8 VDD from a poly divider,
+       enabled from the WL kick until sense.
+     - ``control`` bench (``rbl_drop_mv``) and ``sense_margin``. The read
+       after 20 idle cycles is not in the wake bench yet (pending).
+   * - R18
+     - The VDDH load was half counted, and a doubler of 16.5 kohm would sag
+       under 1.2 V.
+     - serious
+     - Loads counted block by block from runs (design notes); LE, WDEN, the
+       precharge gates and the output latch moved to VDD.
+     - The pattern's lowest VDDH at an edge; still under 1.2 V (pending).
+   * - R19
+     - Pre-drivers on VDDH lose the pump's first transfers at start-up.
+     - serious
+     - Pump phases from CLK through pre-drivers on VDD; plate drivers on VDD.
+     - ``pump`` bench ``vddh_start_v``; missed at ss_cold (pending).
+   * - R20
+     - The always-on wake counter took 30 ns a stage at ss_cold.
+     - serious
+     - Counter nodes that only fall, through nfet_01v8_lvt, once per wake;
+       the clamp latch is released by CLK and the last count in series.
+     - ``control`` bench ``release_ns``; no row yet (pending).
+   * - R21
+     - SLEEP rising just before an edge let the clamps land inside an access.
+     - serious
+     - SLEEP is sampled by the input latch (open only while CLK is low and
+       no access runs); a sampled SLEEP blocks the launch, and the clamp is
+       set only while no access runs.
+     - ``control`` bench ``sleep_clamp_ns``. SLEEP during a read and 100 ps
+       before an edge with CE high are not in the wake bench yet (pending).
+   * - M5
+     - The VDDH precharge device had no gate drive that worked both awake
+       and asleep.
+     - minor
+     - Its gate driver and n-well sit on the highest of VDD, VDDH and the
+       flying nodes.
+     - ``pump`` bench (``sleep_ua``, start-up).
+   * - M6
+     - Q could be lost when CLK pauses and VDDH decays.
+     - minor
+     - The SR latch takes the StrongARM's decision only while SAE is high.
+     - ``wake`` bench (Q held across every sleep).
+   * - M7
+     - The plan's CPU figures exceed the 30 minutes that CI aims at.
+     - minor
+     - Transient ramps in the snm bench, a shorter write bench with a
+       200 ps step, KLU in the whole-macro benches; CPU per bench recorded.
+     - The CPU table in the design notes.
+   * - M8
+     - Bitlines in sleep were stated two ways.
+     - minor
+     - The precharge is off in sleep (PRE at 0 V leaves the precharge gate
+       at VDD) and on from the release.
+     - ``wake`` bench.
+   * - M9
+     - An ideal switch stood in for the CPLRDY handshake in the snm bench.
+     - minor
+     - The snm bench drives WLEN 5.5 ns after the CPL kick, the slowest
+       CPLRDY of the ``cpl`` bench (4.0 ns at ss_cold) with margin.
+     - ``snm`` bench.
+   * - M10
+     - The wake bench discharges internal nodes through ideal switches.
+     - minor
+     - The bench says what they stand for.
+     - The long-sleep run at ss_cold is not done yet (pending).
+   * - M11
+     - The bitcell writes only with the WL boost.
+     - minor
+     - Not decided yet.
+     - Nothing yet (pending).
+
+3. Cases from the second reading
 ================================
 
 A second reading of the plan and the specification raised the cases below.
@@ -135,11 +272,11 @@ Nothing was simulated for them when they were raised.
      - Fix
      - Covered by
    * - S1
-     - A one-microsecond sleep barely discharges a VDDP that carries over
-       1 pF, so a slow header or a clamp that fails at mid-rail passes the
+     - A one-microsecond sleep barely discharges a periphery rail that
+       carries over 1 pF, so a clamp that fails at mid-rail passes the
        wake bench and fails after a real sleep between frames.
      - serious
-     - The wake bench bleeds VDDP, RBL and every bitline to ground before the
+     - The wake bench bleeds VDDH, RBL and every bitline to ground before the
        second and third releases, and reads standby current late in the
        third sleep.
      - ``wake`` bench.

@@ -56,11 +56,11 @@ C {devices/lab_pin.sym} 380 50 0 0 {name=l22 lab=PB}
 C {devices/lab_pin.sym} 420 50 0 1 {name=l23 lab=VDD}
 C {devices/lab_pin.sym} 420 20 0 1 {name=l24 lab=VDD}
 T {trip level, 0.8 VDD: lvt inputs need the overdrive near VDD at ss_cold} 380 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 220 0 0 {name=RTOP L=13 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 220 0 0 {name=RTOP L=39 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 190 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 400 250 0 1 {name=l26 lab=VREF}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l27 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 390 0 0 {name=RBOT L=52 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 390 0 0 {name=RBOT L=156 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 360 0 1 {name=l28 lab=VREF}
 C {devices/lab_pin.sym} 400 420 0 1 {name=l29 lab=VBOT}
 C {devices/lab_pin.sym} 380 390 0 0 {name=l30 lab=VSS}
@@ -115,14 +115,14 @@ C {devices/lab_pin.sym} 840 420 0 1 {name=l59 lab=DA}
 C {devices/lab_pin.sym} 800 390 0 0 {name=l60 lab=DETEN}
 C {devices/lab_pin.sym} 840 390 0 1 {name=l61 lab=VDDH}
 C {devices/lab_pin.sym} 840 360 0 1 {name=l62 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=MPTR1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=MPTR1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -770 0 1 {name=l63 lab=TRIP}
 C {devices/lab_pin.sym} 1220 -800 0 0 {name=l64 lab=OUT}
 C {devices/lab_pin.sym} 1260 -800 0 1 {name=l65 lab=VDDH}
 C {devices/lab_pin.sym} 1260 -830 0 1 {name=l66 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -630 0 0 {name=MNTR1 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -630 0 0 {name=MNTR1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -660 0 1 {name=l67 lab=TRIP}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l68 lab=OUT}
 C {devices/lab_pin.sym} 1260 -630 0 1 {name=l69 lab=VSS}

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l9 lab=TR}
 C {devices/lab_pin.sym} 380 -460 0 0 {name=l10 lab=WTGOB}
 C {devices/lab_pin.sym} 420 -460 0 1 {name=l11 lab=VDDH}
 C {devices/lab_pin.sym} 420 -490 0 1 {name=l12 lab=VDDH}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -290 0 0 {name=RT L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -290 0 0 {name=RT L=210 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -320 0 1 {name=l13 lab=TR}
 C {devices/lab_pin.sym} 400 -260 0 1 {name=l14 lab=TIMER}
 C {devices/lab_pin.sym} 380 -290 0 0 {name=l15 lab=VSS}
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 420 -150 0 1 {name=l16 lab=TIMER}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l17 lab=WTGOB}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 420 -90 0 1 {name=l19 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 50 0 0 {name=CT model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 50 0 0 {name=CT model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 20 0 1 {name=l20 lab=TIMER}
 C {devices/lab_pin.sym} 400 80 0 1 {name=l21 lab=VSS}
 T {threshold and output} 380 140 0 0 0.2 0.2 {}

@@ -31,8 +31,8 @@ C {devices/lab_pin.sym} 380 -630 0 0 {name=l6 lab=X}
 C {devices/lab_pin.sym} 420 -630 0 1 {name=l7 lab=VDDH}
 C {devices/lab_pin.sym} 420 -660 0 1 {name=l8 lab=VDDH}
 T {set leg, D high pulls X low} 380 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -460 0 0 {name=MNLX W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -460 0 0 {name=MNLX W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -490 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} 380 -460 0 0 {name=l10 lab=LE}
 C {devices/lab_pin.sym} 420 -460 0 1 {name=l11 lab=VSS}
@@ -44,8 +44,8 @@ C {devices/lab_pin.sym} 380 -290 0 0 {name=l14 lab=D}
 C {devices/lab_pin.sym} 420 -290 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l16 lab=VSS}
 T {reset leg, D low pulls Y low through the pin} 380 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MNLY W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -120 0 0 {name=MNLY W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -150 0 1 {name=l17 lab=Y}
 C {devices/lab_pin.sym} 380 -120 0 0 {name=l18 lab=LE}
 C {devices/lab_pin.sym} 420 -120 0 1 {name=l19 lab=VSS}
