@@ -117,13 +117,14 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 .ic v(xdut.xcontrol.xwake.clampn)={vdd}
 
 * KLU factors this macro-sized matrix about four times faster than the
-* default solver. The time step is capped at 200 ps, because larger steps
-* across the idle clock edges end in a time step too small in the control's
-* latches, and 500 ps moves the write timer's end by 0.6 ns.
+* default solver. The time step is capped at 500 ps: with no cap the idle
+* clock edges end in a time step too small in the control's latches, and
+* the write timer's end moves by under 0.3 ns between caps of 100 ps and
+* 500 ps but by 1.3 ns at 1 ns.
 .options klu
 
 .control
-tran 200p 2.212u 0 200p
+tran 200p 2.212u 0 500p
 write pattern.raw
 .endc
 

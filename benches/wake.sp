@@ -155,7 +155,7 @@ sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 .options klu
 
 .control
-tran 200p 1.69u 0 200p
+tran 200p 1.69u 0 500p
 write wake.raw
 .endc
 

@@ -57,11 +57,59 @@ delay spreads 29 times between ss_cold and ff_hot, more than the twentyfold
 that the plan assumed. The plan's read sequence at ss_cold (table of section 3
 of the plan) holds about 20 gate stages to valid Q, which is several FO4
 delays of 10 ns, so a 12 ns access at ss_cold cannot come from static logic
-with PMOS pull-ups. The periphery therefore uses nfet_01v8_lvt on every timed
-pull-down, PMOS three times the NMOS width, no stacked PMOS, and handshakes
-(CPLRDY, WLUP, the replica bitline) in place of delay chains. The access row
-at ss_cold stays open until a periphery with precharged NMOS evaluation
-replaces the static gates on the read path.
+with PMOS pull-ups. The first circuit tried nfet_01v8_lvt pull-downs, wide
+PMOS and handshakes on VDD and still took two cycles an access at tt
+(section 2.13). The periphery logic now runs on VDDH from the periphery pump
+(section 4), where the same gates are several times faster. Timed pull-ups
+that stay on VDD (plate drivers, precharge gates, Q) are sized from the
+ss_cold column of this table, and handshakes (CPLRDY, WLUP, the replica
+bitline) stand in for delay chains.
+
+Currents with a gate drive above VDD, used to size the VDDH logic and the
+level shifters, were measured the same way (scratch DC runs on the sign-off
+models, W = 1 um, L = 0.15 um unless stated, uA). pfet_01v8 at L = 0.5 um
+is about eight times weaker than at 0.15 um at 1.2 V, which sets the level
+shifters' pull-ups.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nfet_01v8_lvt, 0.8 V
+     - nfet_01v8, 1.2 V
+     - pfet_01v8, 1.2 V
+     - pfet_01v8, 1.8 V
+     - pfet_01v8 L 0.5, 1.2 V
+   * - tt
+     - 35.6
+     - 156
+     - 50.5
+     - 183
+     - 5.7
+   * - ss_cold
+     - 15.9
+     - 125
+     - 32.4
+     - 152
+     - 3.7
+   * - ff_hot
+     - 66.3
+     - 189
+     - 72.2
+     - 205
+     - 9.2
+   * - fs_cold
+     - 13.4
+     - 128
+     - 58.5
+     - 203
+     - 6.7
+   * - sf_hot
+     - 63.2
+     - 180
+     - 46.3
+     - 168
+     - 5.6
 
 2. Design failures
 ==================
@@ -254,6 +302,150 @@ level. The pattern check failed at ss_cold when a WL crossed 90% at the very
 end of its cycle, and a read with no sense enable printed an infinite
 differential that the sign-off could not read. The first now ends the pulse
 at the cycle edge, and the second counts 0 mV.
+
+2.19 Level-shifting latch that a weak gate could not drive
+----------------------------------------------------------
+
+The first ``shift_latch`` held its low side with cross-coupled nfet_01v8_lvt
+devices gated from VDDH. Its reset leg returns through the input itself, so
+a rising input had to beat that hold device through the leg, and a
+booster's ready signal driven by a 4 um pfet_01v8 on VDD stuck at 0.07 V
+(scratch bench of the control, tt). The hold devices are gone; the low side
+is held only dynamically while LE is low, which lasts at most one cycle.
+
+2.20 Shifter reset leg stuck at fs_cold
+---------------------------------------
+
+With 0.3 um-long pull-ups and 3 um legs, the CLAMP shifter did not flip at
+fs_cold after the clamps released: CLAMP was held low only by the counter's
+stack, and the reset leg could not pull Y below the fast pfet_01v8 (Y stayed
+at 0.94 V, VDDH 1.3 V). CLAMP now leaves the sequencer through a driver with
+a 2 um nfet_01v8_lvt, and every shifter has 0.5 um-long pull-ups and 4 um
+legs. The cost is a slower second edge, up to 3.8 ns at ss_cold with VDDH at
+1.2 V, which the control never waits on (section 2.22).
+
+2.21 Access latch not set by the launch pulse
+---------------------------------------------
+
+RUN fanned out to twelve gates straight from its NAND latch. The three-
+inverter launch pulse ended with RUN at 0.32 V and the latch fell back, so
+no access started (scratch bench of the control, tt). RUN is now buffered
+after the latch, and the pulse is five inverters long.
+
+2.22 Stale handshakes
+---------------------
+
+Each shifter has one fast edge per output: Q rises fast and QB rises fast,
+and each falls slowly. A read's WL restore could come sooner after WLUP rose
+than WLUP's QB took to fall, and the control would then have seen the WL
+booster at rest while it was still boosted. Each "booster back at rest"
+event is now armed by a latch set only once QB has been seen low in the same
+access, and the rest check before a kick needs both edges (Q low and QB
+high) of both handshakes, so the previous access's slow edge can only delay
+a kick, never start one early.
+
+2.23 Wake counter reset lost to its keepers at sf_hot
+-----------------------------------------------------
+
+The counter's keepers (nfet_01v8_lvt, L = 0.5 um) beat the 1 um reset pfets
+in the operating point at sf_hot, so the counter started full and the clamps
+released on the first edge after the release. The keepers are now 2 um long
+and the reset pfets 2 um wide.
+
+2.24 Replica detector with too little overdrive
+-----------------------------------------------
+
+The first detector compared RBL with 0.6 VDD (0.5 V), where an
+nfet_01v8_lvt gives 0.15 uA/um at tt. SAE fired 5 ns after RBL crossed the
+level, with RBL already at 0 V. The level is now 0.8 VDD from a res_high_po
+divider (195 um at 0.35 um) that draws current only during a read, the
+mirror load is 2 um and the output inverter is skewed to trip early. It still fires about 1 ns after
+the crossing at tt and 2.3 ns at ss_cold (scratch bench of the detector with
+RBL falling at 1 V/ns), so the bitlines are near full swing at SAE; the
+sense margin is large but the read is longer than it needs to be.
+
+2.25 Time step too small at idle clock edges
+--------------------------------------------
+
+With ngspice's default maximum step (tstop/50, 1.8 ns in the control's
+scratch bench) the run stopped with a time step too small at the start of a
+clock edge, in a state where nothing was switching. The whole-macro decks
+cap the step at 500 ps. The end of the write timer moved by at most 0.3 ns
+between caps of 100 ps, 200 ps and 500 ps, and by 1.3 ns at 1 ns (scratch
+runs of the macro at tt, first write).
+
+2.26 Latch enable from a follower alone
+---------------------------------------
+
+When LE moved to VDD, an nfet_01v8_lvt follower alone lifted it only to
+0.68 V at fs_cold, the address latch then missed its flip before the edge and
+a write went to the wrong row. A 4 um pfet_01v8 now finishes LE and WDEN to
+VDD.
+
+2.27 Periphery and pump power three times the estimate
+------------------------------------------------------
+
+The first whole-macro run at tt drew 240 uW over the march against the
+200 uW limit (sign-off model run of the pattern, schematic). Splitting the
+supplies in a scratch copy of the macro showed the pump drawing 126 uW at
+idle and up to 177 uW during accesses, of which about 100 uW was its own
+gate and junction charge, and the VDDH load at 50 uA to 77 uA, three times
+the plan's estimate. The control alone drew 1.0 pC to 1.3 pC an access. The
+fixes were: the latch enable and WDEN driven from VDD; the control's logic
+gates at minimum size; the replica divider and the write timer's capacitor
+made smaller; and the pump rebuilt with a quarter of its driver widths,
+charging switches gated from small unloaded boosters, and cycle skipping
+above 1.85 VDD (section 4.2). The same run then drew 175 uW (section 4).
+
+2.28 Pump failures
+------------------
+
+The plain cross-coupled doubler collapsed at ss_cold, because an output
+switch whose gate swings only to the opposite flying node gets about 0.6 V
+of drive; the output switch gate is now pulled to VSS while it delivers.
+Wide single-finger pfet_01v8 plate drivers gave half the current per um of
+1 um fingers at ss_cold. The first rebuilt pump dumped each flying node into
+VDD for about 1.2 ns of every cycle, because the charging switches stayed on
+into their own plate's rise (46 uW at tt idle); small boosters on the
+plate-driver gates now shut them first. Plates left floating in sleep lost
+the first kick after the release, so 1 um keepers hold them at VSS in sleep,
+at 0.28 uA of leakage at ff_hot.
+
+2.29 Boost core failures
+------------------------
+
+A replica of the row's CPL select with an lvt detector on the row's CG node
+kicked 2.4 ns late at ss_cold, because the CG follower stalls near the lvt
+threshold; the replica now discharges a VDDH-precharged copy of the CGB load
+through a row's own stack. With the kick device at the top of the ready
+stack, charge sharing fired CPLRDY at 81% of the peak on the second read.
+GC, the control switch's gate, floated to -0.38 V during restore and let N1
+drift below VDD at rest; it is now held by a full latch. A WLEN-gated pfet
+left a deselected WL at 0.75 V for 2.4 ns at tt; a node powered from SEL now
+pulls the WL off within 0.3 ns. CPLSEL falling pulled VPPCPL 40 mV low
+through the channel charge of 16 pfets, which are now minimum width.
+
+2.30 Column failures
+--------------------
+
+A precharge turned off by a pfet_01v8 alone took 4.0 ns at ss_cold; an
+nfet_01v8_lvt follower gated from VDDH now turns it off in 0.24 ns. Precharge
+pull-ups of 10 um in 1 um fingers met ss_cold but took 6.1 ns at the sf 0 C
+crossing, so they are 13 um. A write footer shared by both data devices tied
+the hold-up gate to the low bitline after WDEN fell. The StrongARM drew
+23 fC to 25 fC from VDDH a read; its input pair and cross-coupled pairs were
+made smaller, for 18 fC to 21 fC and an offset sigma of 10.6 mV against
+9.6 mV.
+
+2.31 SNM bench sweeps
+---------------------
+
+The snm bench swept each half of the butterfly with a DC sweep while the
+core's supplies were off. Each point took about 55 Newton iterations, 18 s
+a sample at tt, and sample 1 gave lobes of 435 mV and 486 mV, against
+492 mV and 414 mV from the same sweep with the core supplied. The halves
+are now traced by a 152 ns transient ramp (3.2 s a sample), which gives the
+supplied sweep's lobes.
 
 3. Simulation time
 ==================

@@ -63,18 +63,21 @@ def _source(name, points):
     return [f"v{name.lower()} {name.lower()}_drive 0 pwl("] + body + ["+ )"]
 
 
-def stimulus(cycles, title, sleep_steps=(), opening_sleep=True):
+def stimulus(cycles, title, sleep_steps=(), opening_sleep=True, stopped=()):
     """ngspice source lines for CLK, CE, WE, SLEEP, A0..A3 and D0..D15.
 
     Each input is a level in 0/1 scaled by {vdd}; addresses, data and the
     enables change at the falling edge before the edge that captures them.
-    sleep_steps adds (time, 0 or 1) changes of SLEEP at chosen instants, and
-    opening_sleep pulses SLEEP at the start to reset the wake counter.
+    sleep_steps adds (time, 0 or 1) changes of SLEEP at chosen instants,
+    opening_sleep pulses SLEEP at the start to reset the wake counter, and
+    CLK stays low instead of rising at the edges listed in stopped.
     """
     high = "{vdd}"
     level = lambda bit: high if bit else "0"
     clock = []
     for index in range(len(cycles) + 1):
+        if index in stopped:
+            continue
         rise = edge_time(index)
         clock += [(rise - EDGE / 2, high), (rise + PERIOD / 2 - EDGE / 2, "0")]
 

@@ -52,6 +52,24 @@ def plan():
     return cycles, steps, bleeds, releases
 
 
+def stopped_edges():
+    """Edges at which CLK stays low: from the third edge after SLEEP rises to
+    the second edge before the release edge, in each sleep that is bled. The
+    clock may stop while the macro sleeps, and a quiet sleep lets the
+    simulator take long steps."""
+    _, steps, _, _ = plan()
+    stopped = []
+    falls = [time for time, bit in steps if bit == 0]
+    rises = [time for time, bit in steps if bit == 1][1:]
+    for (edge, _, _, bleed), release in zip(RELEASES, falls):
+        if not bleed:
+            continue
+        asleep = max(time for time in rises if time < release)
+        first = int(round((asleep - PERIOD / 2 - sequence.FIRST_EDGE) / PERIOD)) + 3
+        stopped += range(first, edge - 1)
+    return stopped
+
+
 def preload():
     lines = []
     for row, word in enumerate(WORDS):
@@ -69,7 +87,7 @@ def preload():
 def stimulus():
     cycles, steps, bleeds, _ = plan()
     text = sequence.stimulus(cycles, "wake_stimulus.sp  sleep, releases and reads, input sources",
-                             sleep_steps=steps, opening_sleep=False)
+                             sleep_steps=steps, opening_sleep=False, stopped=stopped_edges())
     level = ["0 0"]
     for start, stop in bleeds:
         level += [f"{start:.4e} 0", f"{start + EDGE:.4e} 1", f"{stop:.4e} 1", f"{stop + EDGE:.4e} 0"]

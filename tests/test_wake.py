@@ -134,6 +134,22 @@ class Plan(unittest.TestCase):
                         for release, _ in releases)
         self.assertEqual(phases, [6.0, 13.0, 24.9])
 
+    def test_clock_stops_only_inside_bled_sleeps(self):
+        _, steps, bleeds, releases = wake.plan()
+        stopped = wake.stopped_edges()
+        self.assertTrue(stopped)
+        for edge in stopped:
+            instant = edge_time(edge)
+            self.assertTrue(any(start - 30e-9 < instant < stop for start, stop in bleeds), edge)
+        for release, first_read in releases:
+            for edge in range(first_read - 4, first_read + 2):
+                self.assertNotIn(edge, stopped)
+        # no edge in the last release's standby window
+        release = releases[-1][0]
+        for edge in range(80):
+            if release - wake.STANDBY_WINDOW[0] <= edge_time(edge) <= release - wake.STANDBY_WINDOW[1]:
+                self.assertIn(edge, stopped)
+
     def test_committed_stimulus_is_current(self):
         root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
         with open(os.path.join(root, "benches", "wake_stimulus.sp")) as handle:

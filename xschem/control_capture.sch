@@ -14,15 +14,15 @@ C {devices/iopin.sym} 0 -800 0 0 {name=p1 lab=CLK}
 C {devices/iopin.sym} 0 -770 0 0 {name=p2 lab=CE}
 C {devices/iopin.sym} 0 -740 0 0 {name=p3 lab=WE}
 C {devices/iopin.sym} 0 -710 0 0 {name=p4 lab=SLEEP}
-C {devices/iopin.sym} 0 -680 0 0 {name=p5 lab=RUN}
-C {devices/iopin.sym} 0 -650 0 0 {name=p6 lab=CLAMPHB}
-C {devices/iopin.sym} 0 -620 0 0 {name=p7 lab=CLKH}
-C {devices/iopin.sym} 0 -590 0 0 {name=p8 lab=LE}
-C {devices/iopin.sym} 0 -560 0 0 {name=p9 lab=WEL}
-C {devices/iopin.sym} 0 -530 0 0 {name=p10 lab=WELB}
-C {devices/iopin.sym} 0 -500 0 0 {name=p11 lab=GOB}
-C {devices/iopin.sym} 0 -470 0 0 {name=p12 lab=SLEEPL}
-C {devices/iopin.sym} 0 -440 0 0 {name=p13 lab=SLEEPLB}
+C {devices/iopin.sym} 0 -680 0 0 {name=p5 lab=CLAMP}
+C {devices/iopin.sym} 0 -650 0 0 {name=p6 lab=RUN}
+C {devices/iopin.sym} 0 -620 0 0 {name=p7 lab=CLAMPHB}
+C {devices/iopin.sym} 0 -590 0 0 {name=p8 lab=CLKH}
+C {devices/iopin.sym} 0 -560 0 0 {name=p9 lab=LE}
+C {devices/iopin.sym} 0 -530 0 0 {name=p10 lab=WEL}
+C {devices/iopin.sym} 0 -500 0 0 {name=p11 lab=WELB}
+C {devices/iopin.sym} 0 -470 0 0 {name=p12 lab=GOB}
+C {devices/iopin.sym} 0 -440 0 0 {name=p13 lab=SLEEPS}
 C {devices/iopin.sym} 0 -410 0 0 {name=p14 lab=VDDH}
 C {devices/iopin.sym} 0 -380 0 0 {name=p15 lab=VDD}
 C {devices/iopin.sym} 0 -350 0 0 {name=p16 lab=VSS}
@@ -85,205 +85,270 @@ C {devices/lab_pin.sym} 740 -390 0 0 {name=l41 lab=SLEEPLB}
 C {devices/lab_pin.sym} 740 -370 0 0 {name=l42 lab=VDDH}
 C {devices/lab_pin.sym} 740 -350 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 740 -330 0 0 {name=l44 lab=VSS}
-T {latch enable: open while CLK is low and no access runs} 800 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -120 0 0 {name=MPLEX1 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 -90 0 1 {name=l45 lab=LEN}
-C {devices/lab_pin.sym} 800 -120 0 0 {name=l46 lab=CLKH}
-C {devices/lab_pin.sym} 840 -120 0 1 {name=l47 lab=VDDH}
-C {devices/lab_pin.sym} 840 -150 0 1 {name=l48 lab=LEX_1}
-C {sky130_fd_pr/pfet_01v8.sym} 820 50 0 0 {name=MPLEX2 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 80 0 1 {name=l49 lab=LEX_1}
-C {devices/lab_pin.sym} 800 50 0 0 {name=l50 lab=RUN}
-C {devices/lab_pin.sym} 840 50 0 1 {name=l51 lab=VDDH}
-C {devices/lab_pin.sym} 840 20 0 1 {name=l52 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 820 220 0 0 {name=MNLEX1 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 190 0 1 {name=l53 lab=LEN}
-C {devices/lab_pin.sym} 800 220 0 0 {name=l54 lab=CLKH}
-C {devices/lab_pin.sym} 840 220 0 1 {name=l55 lab=VSS}
-C {devices/lab_pin.sym} 840 250 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 390 0 0 {name=MNLEX2 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 840 360 0 1 {name=l57 lab=LEN}
-C {devices/lab_pin.sym} 800 390 0 0 {name=l58 lab=RUN}
-C {devices/lab_pin.sym} 840 390 0 1 {name=l59 lab=VSS}
-C {devices/lab_pin.sym} 840 420 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=MPLE11 W=0.6 L=0.15 nf=1 mult=1
+T {SLEEP as it is, for the clamp request; its fast edge is the falling one} 800 -200 0 0 0.2 0.2 {}
+C {shift_latch.sym} 820 -120 0 0 {name=XSLS}
+C {devices/lab_pin.sym} 740 -110 0 0 {name=l45 lab=SLEEP}
+C {devices/lab_pin.sym} 740 -90 0 0 {name=l46 lab=VDDH}
+C {devices/lab_pin.sym} 740 -70 0 0 {name=l47 lab=SLEEPQ}
+C {devices/lab_pin.sym} 740 -50 0 0 {name=l48 lab=SLEEPQB}
+C {devices/lab_pin.sym} 740 -30 0 0 {name=l49 lab=VDDH}
+C {devices/lab_pin.sym} 740 -10 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 740 10 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 820 220 0 0 {name=MPSS1 W=0.6 L=0.15 nf=1 mult=1
 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -770 0 1 {name=l61 lab=LEB}
-C {devices/lab_pin.sym} 1220 -800 0 0 {name=l62 lab=LEN}
-C {devices/lab_pin.sym} 1260 -800 0 1 {name=l63 lab=VDDH}
-C {devices/lab_pin.sym} 1260 -830 0 1 {name=l64 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -630 0 0 {name=MNLE11 W=0.42 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 840 250 0 1 {name=l52 lab=SLEEPS}
+C {devices/lab_pin.sym} 800 220 0 0 {name=l53 lab=SLEEPQB}
+C {devices/lab_pin.sym} 840 220 0 1 {name=l54 lab=VDDH}
+C {devices/lab_pin.sym} 840 190 0 1 {name=l55 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 820 390 0 0 {name=MNSS1 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -660 0 1 {name=l65 lab=LEB}
-C {devices/lab_pin.sym} 1220 -630 0 0 {name=l66 lab=LEN}
-C {devices/lab_pin.sym} 1260 -630 0 1 {name=l67 lab=VSS}
-C {devices/lab_pin.sym} 1260 -600 0 1 {name=l68 lab=VSS}
-T {LE swings from VDD: 21 latches' gates are charged by a follower and a PMOS, not by the pump} 1220 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -460 0 0 {name=MNLEF W=6 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 840 360 0 1 {name=l56 lab=SLEEPS}
+C {devices/lab_pin.sym} 800 390 0 0 {name=l57 lab=SLEEPQB}
+C {devices/lab_pin.sym} 840 390 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 840 420 0 1 {name=l59 lab=VSS}
+T {latch enable: open while CLK is low, no access runs and the clamps are off} 1220 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -800 0 0 {name=MPLEX1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -770 0 1 {name=l60 lab=LEN1}
+C {devices/lab_pin.sym} 1220 -800 0 0 {name=l61 lab=CLKH}
+C {devices/lab_pin.sym} 1260 -800 0 1 {name=l62 lab=VDDH}
+C {devices/lab_pin.sym} 1260 -830 0 1 {name=l63 lab=LEX_1}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -630 0 0 {name=MPLEX2 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -600 0 1 {name=l64 lab=LEX_1}
+C {devices/lab_pin.sym} 1220 -630 0 0 {name=l65 lab=RUN}
+C {devices/lab_pin.sym} 1260 -630 0 1 {name=l66 lab=VDDH}
+C {devices/lab_pin.sym} 1260 -660 0 1 {name=l67 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -460 0 0 {name=MNLEX1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -490 0 1 {name=l68 lab=LEN1}
+C {devices/lab_pin.sym} 1220 -460 0 0 {name=l69 lab=CLKH}
+C {devices/lab_pin.sym} 1260 -460 0 1 {name=l70 lab=VSS}
+C {devices/lab_pin.sym} 1260 -430 0 1 {name=l71 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 -290 0 0 {name=MNLEX2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -320 0 1 {name=l72 lab=LEN1}
+C {devices/lab_pin.sym} 1220 -290 0 0 {name=l73 lab=RUN}
+C {devices/lab_pin.sym} 1260 -290 0 1 {name=l74 lab=VSS}
+C {devices/lab_pin.sym} 1260 -260 0 1 {name=l75 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -120 0 0 {name=MPLE11 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 -90 0 1 {name=l76 lab=LEB}
+C {devices/lab_pin.sym} 1220 -120 0 0 {name=l77 lab=LEN1}
+C {devices/lab_pin.sym} 1260 -120 0 1 {name=l78 lab=VDDH}
+C {devices/lab_pin.sym} 1260 -150 0 1 {name=l79 lab=VDDH}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 50 0 0 {name=MPLE12 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 80 0 1 {name=l80 lab=LEB}
+C {devices/lab_pin.sym} 1220 50 0 0 {name=l81 lab=CLAMPHB}
+C {devices/lab_pin.sym} 1260 50 0 1 {name=l82 lab=VDDH}
+C {devices/lab_pin.sym} 1260 20 0 1 {name=l83 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=MNLE11 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 190 0 1 {name=l84 lab=LEB}
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l85 lab=LEN1}
+C {devices/lab_pin.sym} 1260 220 0 1 {name=l86 lab=VSS}
+C {devices/lab_pin.sym} 1260 250 0 1 {name=l87 lab=LE1_1}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 390 0 0 {name=MNLE12 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1260 360 0 1 {name=l88 lab=LE1_1}
+C {devices/lab_pin.sym} 1220 390 0 0 {name=l89 lab=CLAMPHB}
+C {devices/lab_pin.sym} 1260 390 0 1 {name=l90 lab=VSS}
+C {devices/lab_pin.sym} 1260 420 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -800 0 0 {name=MPLE21 W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -770 0 1 {name=l92 lab=LEN}
+C {devices/lab_pin.sym} 1640 -800 0 0 {name=l93 lab=LEB}
+C {devices/lab_pin.sym} 1680 -800 0 1 {name=l94 lab=VDDH}
+C {devices/lab_pin.sym} 1680 -830 0 1 {name=l95 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 1660 -630 0 0 {name=MNLE21 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -660 0 1 {name=l96 lab=LEN}
+C {devices/lab_pin.sym} 1640 -630 0 0 {name=l97 lab=LEB}
+C {devices/lab_pin.sym} 1680 -630 0 1 {name=l98 lab=VSS}
+C {devices/lab_pin.sym} 1680 -600 0 1 {name=l99 lab=VSS}
+T {LE swings from VDD, so 21 latches' gates are not charged by the pump} 1640 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -460 0 0 {name=MNLEF W=6 L=0.15 nf=1 mult=1
 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -490 0 1 {name=l69 lab=VDD}
-C {devices/lab_pin.sym} 1220 -460 0 0 {name=l70 lab=LEN}
-C {devices/lab_pin.sym} 1260 -460 0 1 {name=l71 lab=VSS}
-C {devices/lab_pin.sym} 1260 -430 0 1 {name=l72 lab=LE}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -290 0 0 {name=MPLEF W=4 L=0.15 nf=1 mult=1
-ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -260 0 1 {name=l73 lab=LE}
-C {devices/lab_pin.sym} 1220 -290 0 0 {name=l74 lab=LEB}
-C {devices/lab_pin.sym} 1260 -290 0 1 {name=l75 lab=VDD}
-C {devices/lab_pin.sym} 1260 -320 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -120 0 0 {name=MNLED W=3 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1680 -490 0 1 {name=l100 lab=VDD}
+C {devices/lab_pin.sym} 1640 -460 0 0 {name=l101 lab=LEN}
+C {devices/lab_pin.sym} 1680 -460 0 1 {name=l102 lab=VSS}
+C {devices/lab_pin.sym} 1680 -430 0 1 {name=l103 lab=LE}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -290 0 0 {name=MNLED W=3 L=0.15 nf=1 mult=1
 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -150 0 1 {name=l77 lab=LE}
-C {devices/lab_pin.sym} 1220 -120 0 0 {name=l78 lab=LEB}
-C {devices/lab_pin.sym} 1260 -120 0 1 {name=l79 lab=VSS}
-C {devices/lab_pin.sym} 1260 -90 0 1 {name=l80 lab=VSS}
-T {launch window, five inverter delays after the rising edge} 1220 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 50 0 0 {name=MPPD11 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 80 0 1 {name=l81 lab=PD1}
-C {devices/lab_pin.sym} 1220 50 0 0 {name=l82 lab=CLKH}
-C {devices/lab_pin.sym} 1260 50 0 1 {name=l83 lab=VDDH}
-C {devices/lab_pin.sym} 1260 20 0 1 {name=l84 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 220 0 0 {name=MNPD11 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 190 0 1 {name=l85 lab=PD1}
-C {devices/lab_pin.sym} 1220 220 0 0 {name=l86 lab=CLKH}
-C {devices/lab_pin.sym} 1260 220 0 1 {name=l87 lab=VSS}
-C {devices/lab_pin.sym} 1260 250 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 390 0 0 {name=MPPD21 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 420 0 1 {name=l89 lab=PD2}
-C {devices/lab_pin.sym} 1220 390 0 0 {name=l90 lab=PD1}
-C {devices/lab_pin.sym} 1260 390 0 1 {name=l91 lab=VDDH}
-C {devices/lab_pin.sym} 1260 360 0 1 {name=l92 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -800 0 0 {name=MNPD21 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -830 0 1 {name=l93 lab=PD2}
-C {devices/lab_pin.sym} 1640 -800 0 0 {name=l94 lab=PD1}
-C {devices/lab_pin.sym} 1680 -800 0 1 {name=l95 lab=VSS}
-C {devices/lab_pin.sym} 1680 -770 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -630 0 0 {name=MPPD31 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -600 0 1 {name=l97 lab=PD3}
-C {devices/lab_pin.sym} 1640 -630 0 0 {name=l98 lab=PD2}
-C {devices/lab_pin.sym} 1680 -630 0 1 {name=l99 lab=VDDH}
-C {devices/lab_pin.sym} 1680 -660 0 1 {name=l100 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -460 0 0 {name=MNPD31 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -490 0 1 {name=l101 lab=PD3}
-C {devices/lab_pin.sym} 1640 -460 0 0 {name=l102 lab=PD2}
-C {devices/lab_pin.sym} 1680 -460 0 1 {name=l103 lab=VSS}
-C {devices/lab_pin.sym} 1680 -430 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -290 0 0 {name=MPPD41 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -260 0 1 {name=l105 lab=PD4}
-C {devices/lab_pin.sym} 1640 -290 0 0 {name=l106 lab=PD3}
-C {devices/lab_pin.sym} 1680 -290 0 1 {name=l107 lab=VDDH}
-C {devices/lab_pin.sym} 1680 -320 0 1 {name=l108 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -120 0 0 {name=MNPD41 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -150 0 1 {name=l109 lab=PD4}
-C {devices/lab_pin.sym} 1640 -120 0 0 {name=l110 lab=PD3}
-C {devices/lab_pin.sym} 1680 -120 0 1 {name=l111 lab=VSS}
-C {devices/lab_pin.sym} 1680 -90 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 50 0 0 {name=MPPD51 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 80 0 1 {name=l113 lab=CLKDB}
-C {devices/lab_pin.sym} 1640 50 0 0 {name=l114 lab=PD4}
-C {devices/lab_pin.sym} 1680 50 0 1 {name=l115 lab=VDDH}
-C {devices/lab_pin.sym} 1680 20 0 1 {name=l116 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 220 0 0 {name=MNPD51 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 190 0 1 {name=l117 lab=CLKDB}
-C {devices/lab_pin.sym} 1640 220 0 0 {name=l118 lab=PD4}
-C {devices/lab_pin.sym} 1680 220 0 1 {name=l119 lab=VSS}
-C {devices/lab_pin.sym} 1680 250 0 1 {name=l120 lab=VSS}
-T {armed when CE is high, SLEEP low and the clamps released} 1640 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 390 0 0 {name=MPAR1 W=0.42 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1680 -320 0 1 {name=l104 lab=LE}
+C {devices/lab_pin.sym} 1640 -290 0 0 {name=l105 lab=LEB}
+C {devices/lab_pin.sym} 1680 -290 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1680 -260 0 1 {name=l107 lab=VSS}
+T {keeper finishes LE to VDD; no PMOS is gated from VDDH, which is 0 V asleep} 1640 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -120 0 0 {name=MPLK1 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 420 0 1 {name=l121 lab=ARMB}
-C {devices/lab_pin.sym} 1640 390 0 0 {name=l122 lab=CEL}
-C {devices/lab_pin.sym} 1680 390 0 1 {name=l123 lab=VDDH}
-C {devices/lab_pin.sym} 1680 360 0 1 {name=l124 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -800 0 0 {name=MPAR2 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -770 0 1 {name=l125 lab=ARMB}
-C {devices/lab_pin.sym} 2060 -800 0 0 {name=l126 lab=SLEEPLB}
-C {devices/lab_pin.sym} 2100 -800 0 1 {name=l127 lab=VDDH}
-C {devices/lab_pin.sym} 2100 -830 0 1 {name=l128 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -630 0 0 {name=MPAR3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -600 0 1 {name=l129 lab=ARMB}
-C {devices/lab_pin.sym} 2060 -630 0 0 {name=l130 lab=CLAMPHB}
-C {devices/lab_pin.sym} 2100 -630 0 1 {name=l131 lab=VDDH}
-C {devices/lab_pin.sym} 2100 -660 0 1 {name=l132 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -460 0 0 {name=MNAR1 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -490 0 1 {name=l133 lab=ARMB}
-C {devices/lab_pin.sym} 2060 -460 0 0 {name=l134 lab=CEL}
-C {devices/lab_pin.sym} 2100 -460 0 1 {name=l135 lab=VSS}
-C {devices/lab_pin.sym} 2100 -430 0 1 {name=l136 lab=AR_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -290 0 0 {name=MNAR2 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -320 0 1 {name=l137 lab=AR_1}
-C {devices/lab_pin.sym} 2060 -290 0 0 {name=l138 lab=SLEEPLB}
-C {devices/lab_pin.sym} 2100 -290 0 1 {name=l139 lab=VSS}
-C {devices/lab_pin.sym} 2100 -260 0 1 {name=l140 lab=AR_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 -120 0 0 {name=MNAR3 W=0.84 L=0.15 nf=1 mult=1
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -150 0 1 {name=l141 lab=AR_2}
-C {devices/lab_pin.sym} 2060 -120 0 0 {name=l142 lab=CLAMPHB}
-C {devices/lab_pin.sym} 2100 -120 0 1 {name=l143 lab=VSS}
-C {devices/lab_pin.sym} 2100 -90 0 1 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 50 0 0 {name=MPAR21 W=0.6 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 1680 -90 0 1 {name=l108 lab=LEK}
+C {devices/lab_pin.sym} 1640 -120 0 0 {name=l109 lab=LE}
+C {devices/lab_pin.sym} 1680 -120 0 1 {name=l110 lab=VDD}
+C {devices/lab_pin.sym} 1680 -150 0 1 {name=l111 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 50 0 0 {name=MNLK1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 20 0 1 {name=l112 lab=LEK}
+C {devices/lab_pin.sym} 1640 50 0 0 {name=l113 lab=LE}
+C {devices/lab_pin.sym} 1680 50 0 1 {name=l114 lab=VSS}
+C {devices/lab_pin.sym} 1680 80 0 1 {name=l115 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 220 0 0 {name=MPLEK W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 250 0 1 {name=l116 lab=LE}
+C {devices/lab_pin.sym} 1640 220 0 0 {name=l117 lab=LEK}
+C {devices/lab_pin.sym} 1680 220 0 1 {name=l118 lab=VDD}
+C {devices/lab_pin.sym} 1680 190 0 1 {name=l119 lab=VDD}
+T {held low while clamped, also after VDDH has decayed} 1640 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 390 0 0 {name=MNLEC W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1680 360 0 1 {name=l120 lab=LE}
+C {devices/lab_pin.sym} 1640 390 0 0 {name=l121 lab=CLAMP}
+C {devices/lab_pin.sym} 1680 390 0 1 {name=l122 lab=VSS}
+C {devices/lab_pin.sym} 1680 420 0 1 {name=l123 lab=VSS}
+T {launch window, five inverter delays after the rising edge} 2060 -880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -800 0 0 {name=MPPD11 W=0.6 L=0.15 nf=1 mult=1
 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 80 0 1 {name=l145 lab=ARM}
-C {devices/lab_pin.sym} 2060 50 0 0 {name=l146 lab=ARMB}
-C {devices/lab_pin.sym} 2100 50 0 1 {name=l147 lab=VDDH}
-C {devices/lab_pin.sym} 2100 20 0 1 {name=l148 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 220 0 0 {name=MNAR21 W=0.42 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2100 -770 0 1 {name=l124 lab=PD1}
+C {devices/lab_pin.sym} 2060 -800 0 0 {name=l125 lab=CLKH}
+C {devices/lab_pin.sym} 2100 -800 0 1 {name=l126 lab=VDDH}
+C {devices/lab_pin.sym} 2100 -830 0 1 {name=l127 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -630 0 0 {name=MNPD11 W=0.42 L=0.15 nf=1 mult=1
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 190 0 1 {name=l149 lab=ARM}
-C {devices/lab_pin.sym} 2060 220 0 0 {name=l150 lab=ARMB}
-C {devices/lab_pin.sym} 2100 220 0 1 {name=l151 lab=VSS}
-C {devices/lab_pin.sym} 2100 250 0 1 {name=l152 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 390 0 0 {name=MPGO1 W=1.5 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2100 -660 0 1 {name=l128 lab=PD1}
+C {devices/lab_pin.sym} 2060 -630 0 0 {name=l129 lab=CLKH}
+C {devices/lab_pin.sym} 2100 -630 0 1 {name=l130 lab=VSS}
+C {devices/lab_pin.sym} 2100 -600 0 1 {name=l131 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -460 0 0 {name=MPPD21 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -430 0 1 {name=l132 lab=PD2}
+C {devices/lab_pin.sym} 2060 -460 0 0 {name=l133 lab=PD1}
+C {devices/lab_pin.sym} 2100 -460 0 1 {name=l134 lab=VDDH}
+C {devices/lab_pin.sym} 2100 -490 0 1 {name=l135 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 -290 0 0 {name=MNPD21 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -320 0 1 {name=l136 lab=PD2}
+C {devices/lab_pin.sym} 2060 -290 0 0 {name=l137 lab=PD1}
+C {devices/lab_pin.sym} 2100 -290 0 1 {name=l138 lab=VSS}
+C {devices/lab_pin.sym} 2100 -260 0 1 {name=l139 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -120 0 0 {name=MPPD31 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 -90 0 1 {name=l140 lab=PD3}
+C {devices/lab_pin.sym} 2060 -120 0 0 {name=l141 lab=PD2}
+C {devices/lab_pin.sym} 2100 -120 0 1 {name=l142 lab=VDDH}
+C {devices/lab_pin.sym} 2100 -150 0 1 {name=l143 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 50 0 0 {name=MNPD31 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 20 0 1 {name=l144 lab=PD3}
+C {devices/lab_pin.sym} 2060 50 0 0 {name=l145 lab=PD2}
+C {devices/lab_pin.sym} 2100 50 0 1 {name=l146 lab=VSS}
+C {devices/lab_pin.sym} 2100 80 0 1 {name=l147 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 220 0 0 {name=MPPD41 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 250 0 1 {name=l148 lab=PD4}
+C {devices/lab_pin.sym} 2060 220 0 0 {name=l149 lab=PD3}
+C {devices/lab_pin.sym} 2100 220 0 1 {name=l150 lab=VDDH}
+C {devices/lab_pin.sym} 2100 190 0 1 {name=l151 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 390 0 0 {name=MNPD41 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 360 0 1 {name=l152 lab=PD4}
+C {devices/lab_pin.sym} 2060 390 0 0 {name=l153 lab=PD3}
+C {devices/lab_pin.sym} 2100 390 0 1 {name=l154 lab=VSS}
+C {devices/lab_pin.sym} 2100 420 0 1 {name=l155 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -800 0 0 {name=MPPD51 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -770 0 1 {name=l156 lab=CLKDB}
+C {devices/lab_pin.sym} 2480 -800 0 0 {name=l157 lab=PD4}
+C {devices/lab_pin.sym} 2520 -800 0 1 {name=l158 lab=VDDH}
+C {devices/lab_pin.sym} 2520 -830 0 1 {name=l159 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -630 0 0 {name=MNPD51 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -660 0 1 {name=l160 lab=CLKDB}
+C {devices/lab_pin.sym} 2480 -630 0 0 {name=l161 lab=PD4}
+C {devices/lab_pin.sym} 2520 -630 0 1 {name=l162 lab=VSS}
+C {devices/lab_pin.sym} 2520 -600 0 1 {name=l163 lab=VSS}
+T {armed when CE is high, SLEEP low and the clamps released} 2480 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -460 0 0 {name=MPAR1 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -430 0 1 {name=l164 lab=ARMB}
+C {devices/lab_pin.sym} 2480 -460 0 0 {name=l165 lab=CEL}
+C {devices/lab_pin.sym} 2520 -460 0 1 {name=l166 lab=VDDH}
+C {devices/lab_pin.sym} 2520 -490 0 1 {name=l167 lab=VDDH}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -290 0 0 {name=MPAR2 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -260 0 1 {name=l168 lab=ARMB}
+C {devices/lab_pin.sym} 2480 -290 0 0 {name=l169 lab=SLEEPLB}
+C {devices/lab_pin.sym} 2520 -290 0 1 {name=l170 lab=VDDH}
+C {devices/lab_pin.sym} 2520 -320 0 1 {name=l171 lab=VDDH}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -120 0 0 {name=MPAR3 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 -90 0 1 {name=l172 lab=ARMB}
+C {devices/lab_pin.sym} 2480 -120 0 0 {name=l173 lab=CLAMPHB}
+C {devices/lab_pin.sym} 2520 -120 0 1 {name=l174 lab=VDDH}
+C {devices/lab_pin.sym} 2520 -150 0 1 {name=l175 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 50 0 0 {name=MNAR1 W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 20 0 1 {name=l176 lab=ARMB}
+C {devices/lab_pin.sym} 2480 50 0 0 {name=l177 lab=CEL}
+C {devices/lab_pin.sym} 2520 50 0 1 {name=l178 lab=VSS}
+C {devices/lab_pin.sym} 2520 80 0 1 {name=l179 lab=AR_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 220 0 0 {name=MNAR2 W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 190 0 1 {name=l180 lab=AR_1}
+C {devices/lab_pin.sym} 2480 220 0 0 {name=l181 lab=SLEEPLB}
+C {devices/lab_pin.sym} 2520 220 0 1 {name=l182 lab=VSS}
+C {devices/lab_pin.sym} 2520 250 0 1 {name=l183 lab=AR_2}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 390 0 0 {name=MNAR3 W=0.84 L=0.15 nf=1 mult=1
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2520 360 0 1 {name=l184 lab=AR_2}
+C {devices/lab_pin.sym} 2480 390 0 0 {name=l185 lab=CLAMPHB}
+C {devices/lab_pin.sym} 2520 390 0 1 {name=l186 lab=VSS}
+C {devices/lab_pin.sym} 2520 420 0 1 {name=l187 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -800 0 0 {name=MPAR21 W=0.6 L=0.15 nf=1 mult=1
+ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -770 0 1 {name=l188 lab=ARM}
+C {devices/lab_pin.sym} 2900 -800 0 0 {name=l189 lab=ARMB}
+C {devices/lab_pin.sym} 2940 -800 0 1 {name=l190 lab=VDDH}
+C {devices/lab_pin.sym} 2940 -830 0 1 {name=l191 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 -630 0 0 {name=MNAR21 W=0.42 L=0.15 nf=1 mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2940 -660 0 1 {name=l192 lab=ARM}
+C {devices/lab_pin.sym} 2900 -630 0 0 {name=l193 lab=ARMB}
+C {devices/lab_pin.sym} 2940 -630 0 1 {name=l194 lab=VSS}
+C {devices/lab_pin.sym} 2940 -600 0 1 {name=l195 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -460 0 0 {name=MPGO1 W=1.5 L=0.15 nf=1 mult=1
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2100 420 0 1 {name=l153 lab=GOB}
-C {devices/lab_pin.sym} 2060 390 0 0 {name=l154 lab=CLKH}
-C {devices/lab_pin.sym} 2100 390 0 1 {name=l155 lab=VDDH}
-C {devices/lab_pin.sym} 2100 360 0 1 {name=l156 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -800 0 0 {name=MPGO2 W=1.5 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2940 -430 0 1 {name=l196 lab=GOB}
+C {devices/lab_pin.sym} 2900 -460 0 0 {name=l197 lab=CLKH}
+C {devices/lab_pin.sym} 2940 -460 0 1 {name=l198 lab=VDDH}
+C {devices/lab_pin.sym} 2940 -490 0 1 {name=l199 lab=VDDH}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -290 0 0 {name=MPGO2 W=1.5 L=0.15 nf=1 mult=1
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -770 0 1 {name=l157 lab=GOB}
-C {devices/lab_pin.sym} 2480 -800 0 0 {name=l158 lab=CLKDB}
-C {devices/lab_pin.sym} 2520 -800 0 1 {name=l159 lab=VDDH}
-C {devices/lab_pin.sym} 2520 -830 0 1 {name=l160 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -630 0 0 {name=MPGO3 W=1.5 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2940 -260 0 1 {name=l200 lab=GOB}
+C {devices/lab_pin.sym} 2900 -290 0 0 {name=l201 lab=CLKDB}
+C {devices/lab_pin.sym} 2940 -290 0 1 {name=l202 lab=VDDH}
+C {devices/lab_pin.sym} 2940 -320 0 1 {name=l203 lab=VDDH}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -120 0 0 {name=MPGO3 W=1.5 L=0.15 nf=1 mult=1
 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -600 0 1 {name=l161 lab=GOB}
-C {devices/lab_pin.sym} 2480 -630 0 0 {name=l162 lab=ARM}
-C {devices/lab_pin.sym} 2520 -630 0 1 {name=l163 lab=VDDH}
-C {devices/lab_pin.sym} 2520 -660 0 1 {name=l164 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -460 0 0 {name=MNGO1 W=1.68 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2940 -90 0 1 {name=l204 lab=GOB}
+C {devices/lab_pin.sym} 2900 -120 0 0 {name=l205 lab=ARM}
+C {devices/lab_pin.sym} 2940 -120 0 1 {name=l206 lab=VDDH}
+C {devices/lab_pin.sym} 2940 -150 0 1 {name=l207 lab=VDDH}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 50 0 0 {name=MNGO1 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -490 0 1 {name=l165 lab=GOB}
-C {devices/lab_pin.sym} 2480 -460 0 0 {name=l166 lab=CLKH}
-C {devices/lab_pin.sym} 2520 -460 0 1 {name=l167 lab=VSS}
-C {devices/lab_pin.sym} 2520 -430 0 1 {name=l168 lab=GO_1}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -290 0 0 {name=MNGO2 W=1.68 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2940 20 0 1 {name=l208 lab=GOB}
+C {devices/lab_pin.sym} 2900 50 0 0 {name=l209 lab=CLKH}
+C {devices/lab_pin.sym} 2940 50 0 1 {name=l210 lab=VSS}
+C {devices/lab_pin.sym} 2940 80 0 1 {name=l211 lab=GO_1}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 220 0 0 {name=MNGO2 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -320 0 1 {name=l169 lab=GO_1}
-C {devices/lab_pin.sym} 2480 -290 0 0 {name=l170 lab=CLKDB}
-C {devices/lab_pin.sym} 2520 -290 0 1 {name=l171 lab=VSS}
-C {devices/lab_pin.sym} 2520 -260 0 1 {name=l172 lab=GO_2}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -120 0 0 {name=MNGO3 W=1.68 L=0.15 nf=1 mult=1
+C {devices/lab_pin.sym} 2940 190 0 1 {name=l212 lab=GO_1}
+C {devices/lab_pin.sym} 2900 220 0 0 {name=l213 lab=CLKDB}
+C {devices/lab_pin.sym} 2940 220 0 1 {name=l214 lab=VSS}
+C {devices/lab_pin.sym} 2940 250 0 1 {name=l215 lab=GO_2}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 390 0 0 {name=MNGO3 W=1.68 L=0.15 nf=1 mult=1
 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2520 -150 0 1 {name=l173 lab=GO_2}
-C {devices/lab_pin.sym} 2480 -120 0 0 {name=l174 lab=ARM}
-C {devices/lab_pin.sym} 2520 -120 0 1 {name=l175 lab=VSS}
-C {devices/lab_pin.sym} 2520 -90 0 1 {name=l176 lab=VSS}
+C {devices/lab_pin.sym} 2940 360 0 1 {name=l216 lab=GO_2}
+C {devices/lab_pin.sym} 2900 390 0 0 {name=l217 lab=ARM}
+C {devices/lab_pin.sym} 2940 390 0 1 {name=l218 lab=VSS}
+C {devices/lab_pin.sym} 2940 420 0 1 {name=l219 lab=VSS}

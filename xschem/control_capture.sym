@@ -22,33 +22,33 @@ T {WE} -55 44 0 0 0.15 0.15 {}
 B 5 -82.5 67.5 -77.5 72.5 {name=SLEEP dir=inout}
 L 4 -80 70 -60 70 {}
 T {SLEEP} -55 64 0 0 0.15 0.15 {}
-B 5 -82.5 87.5 -77.5 92.5 {name=RUN dir=inout}
+B 5 -82.5 87.5 -77.5 92.5 {name=CLAMP dir=inout}
 L 4 -80 90 -60 90 {}
-T {RUN} -55 84 0 0 0.15 0.15 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=CLAMPHB dir=inout}
+T {CLAMP} -55 84 0 0 0.15 0.15 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=RUN dir=inout}
 L 4 -80 110 -60 110 {}
-T {CLAMPHB} -55 104 0 0 0.15 0.15 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=CLKH dir=inout}
+T {RUN} -55 104 0 0 0.15 0.15 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=CLAMPHB dir=inout}
 L 4 -80 130 -60 130 {}
-T {CLKH} -55 124 0 0 0.15 0.15 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=LE dir=inout}
+T {CLAMPHB} -55 124 0 0 0.15 0.15 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=CLKH dir=inout}
 L 4 -80 150 -60 150 {}
-T {LE} -55 144 0 0 0.15 0.15 {}
-B 5 -82.5 167.5 -77.5 172.5 {name=WEL dir=inout}
+T {CLKH} -55 144 0 0 0.15 0.15 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=LE dir=inout}
 L 4 -80 170 -60 170 {}
-T {WEL} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=WELB dir=inout}
+T {LE} -55 164 0 0 0.15 0.15 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=WEL dir=inout}
 L 4 -80 190 -60 190 {}
-T {WELB} -55 184 0 0 0.15 0.15 {}
-B 5 -82.5 207.5 -77.5 212.5 {name=GOB dir=inout}
+T {WEL} -55 184 0 0 0.15 0.15 {}
+B 5 -82.5 207.5 -77.5 212.5 {name=WELB dir=inout}
 L 4 -80 210 -60 210 {}
-T {GOB} -55 204 0 0 0.15 0.15 {}
-B 5 -82.5 227.5 -77.5 232.5 {name=SLEEPL dir=inout}
+T {WELB} -55 204 0 0 0.15 0.15 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=GOB dir=inout}
 L 4 -80 230 -60 230 {}
-T {SLEEPL} -55 224 0 0 0.15 0.15 {}
-B 5 -82.5 247.5 -77.5 252.5 {name=SLEEPLB dir=inout}
+T {GOB} -55 224 0 0 0.15 0.15 {}
+B 5 -82.5 247.5 -77.5 252.5 {name=SLEEPS dir=inout}
 L 4 -80 250 -60 250 {}
-T {SLEEPLB} -55 244 0 0 0.15 0.15 {}
+T {SLEEPS} -55 244 0 0 0.15 0.15 {}
 B 5 -82.5 267.5 -77.5 272.5 {name=VDDH dir=inout}
 L 4 -80 270 -60 270 {}
 T {VDDH} -55 264 0 0 0.15 0.15 {}

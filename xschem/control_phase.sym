@@ -37,9 +37,9 @@ T {WTDONE} -55 144 0 0 0.15 0.15 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=CLAMP dir=inout}
 L 4 -80 170 -60 170 {}
 T {CLAMP} -55 164 0 0 0.15 0.15 {}
-B 5 -82.5 187.5 -77.5 192.5 {name=SLEEPL dir=inout}
+B 5 -82.5 187.5 -77.5 192.5 {name=SLEEPS dir=inout}
 L 4 -80 190 -60 190 {}
-T {SLEEPL} -55 184 0 0 0.15 0.15 {}
+T {SLEEPS} -55 184 0 0 0.15 0.15 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=RUN dir=inout}
 L 4 -80 210 -60 210 {}
 T {RUN} -55 204 0 0 0.15 0.15 {}

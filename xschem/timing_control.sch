@@ -37,15 +37,15 @@ C {devices/lab_pin.sym} 320 -790 0 0 {name=l1 lab=CLK}
 C {devices/lab_pin.sym} 320 -770 0 0 {name=l2 lab=CE}
 C {devices/lab_pin.sym} 320 -750 0 0 {name=l3 lab=WE}
 C {devices/lab_pin.sym} 320 -730 0 0 {name=l4 lab=SLEEP}
-C {devices/lab_pin.sym} 320 -710 0 0 {name=l5 lab=RUN}
-C {devices/lab_pin.sym} 320 -690 0 0 {name=l6 lab=CLAMPHB}
-C {devices/lab_pin.sym} 320 -670 0 0 {name=l7 lab=CLKH}
-C {devices/lab_pin.sym} 320 -650 0 0 {name=l8 lab=LE}
-C {devices/lab_pin.sym} 320 -630 0 0 {name=l9 lab=WEL}
-C {devices/lab_pin.sym} 320 -610 0 0 {name=l10 lab=WELB}
-C {devices/lab_pin.sym} 320 -590 0 0 {name=l11 lab=GOB}
-C {devices/lab_pin.sym} 320 -570 0 0 {name=l12 lab=SLEEPL}
-C {devices/lab_pin.sym} 320 -550 0 0 {name=l13 lab=SLEEPLB}
+C {devices/lab_pin.sym} 320 -710 0 0 {name=l5 lab=CLAMP}
+C {devices/lab_pin.sym} 320 -690 0 0 {name=l6 lab=RUN}
+C {devices/lab_pin.sym} 320 -670 0 0 {name=l7 lab=CLAMPHB}
+C {devices/lab_pin.sym} 320 -650 0 0 {name=l8 lab=CLKH}
+C {devices/lab_pin.sym} 320 -630 0 0 {name=l9 lab=LE}
+C {devices/lab_pin.sym} 320 -610 0 0 {name=l10 lab=WEL}
+C {devices/lab_pin.sym} 320 -590 0 0 {name=l11 lab=WELB}
+C {devices/lab_pin.sym} 320 -570 0 0 {name=l12 lab=GOB}
+C {devices/lab_pin.sym} 320 -550 0 0 {name=l13 lab=SLEEPS}
 C {devices/lab_pin.sym} 320 -530 0 0 {name=l14 lab=VDDH}
 C {devices/lab_pin.sym} 320 -510 0 0 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 320 -490 0 0 {name=l16 lab=VSS}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 320 -180 0 0 {name=l22 lab=WLUP}
 C {devices/lab_pin.sym} 320 -160 0 0 {name=l23 lab=TRIP}
 C {devices/lab_pin.sym} 320 -140 0 0 {name=l24 lab=WTDONE}
 C {devices/lab_pin.sym} 320 -120 0 0 {name=l25 lab=CLAMP}
-C {devices/lab_pin.sym} 320 -100 0 0 {name=l26 lab=SLEEPL}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=l26 lab=SLEEPS}
 C {devices/lab_pin.sym} 320 -80 0 0 {name=l27 lab=RUN}
 C {devices/lab_pin.sym} 320 -60 0 0 {name=l28 lab=DEC_EN}
 C {devices/lab_pin.sym} 320 -40 0 0 {name=l29 lab=CPLSEL}
