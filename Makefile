@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CORNER  ?= tt
 CONFIG  := signoff/tanboost.toml
 
-LEAVES  := bitcell replica_cell dff shift_latch wl_booster cpl_booster row_switch row_decoder \
+LEAVES  := bitcell replica_cell shift_latch wl_booster cpl_booster row_switch row_decoder \
            precharge write_driver sense_amp timing_control periphery_pump
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
@@ -14,7 +14,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists stimuli test pattern snm wake write cpl clean
+.PHONY: all netlists stimuli test pattern snm wake write cpl pump column clean
 
 all: netlists
 
@@ -52,7 +52,7 @@ test: netlists
 # -----------------------------------------------------------------------------
 # Benches at one corner, each printing its table
 # -----------------------------------------------------------------------------
-pattern snm wake write cpl: netlists
+pattern snm wake write cpl pump column: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER)
 	@cat build/sim/$@_$(CORNER)/spec/table.md
 

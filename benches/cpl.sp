@@ -1,7 +1,5 @@
 * cpl.sp  boost core levels and handshakes over two reads and a write
-*******************************************************************************
-* cpl.sp  boost core levels and handshakes over two reads and a write
-*******************************************************************************
+* ===========================================================================
 
 *------------------------------------------------------------------------------
 * bench timing

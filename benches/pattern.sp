@@ -120,8 +120,11 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 * default solver. The time step is capped at 500 ps: with no cap the idle
 * clock edges end in a time step too small in the control's latches, and
 * the write timer's end moves by under 0.3 ns between caps of 100 ps and
-* 500 ps but by 1.3 ns at 1 ns.
-.options klu
+* 500 ps but by 1.3 ns at 1 ns. Device bypass (a device whose terminal
+* voltages moved less than the tolerances keeps its last currents) cut the
+* CPU of a 500 ns run at tt by 22%; the WL, CPLRDY and SAE edges moved by
+* under 0.25 ns either way, the size of the step cap's own effect above.
+.options klu bypass=1
 
 .control
 tran 200p 2.212u 0 500p

@@ -151,11 +151,16 @@ sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 .ic v(xdut.xcontrol.xphase.kw)={vdd} v(xdut.xcontrol.xphase.sa)={vdd}
 
 * KLU factors this macro-sized matrix about four times faster than the
-* default solver.
-.options klu
+* default solver. The time step is capped at 1 ns: this bench only reads,
+* and its figures came out the same as with a 500 ps cap. Device bypass (a
+* device whose terminal voltages moved less than the tolerances keeps its
+* last currents) halved the CPU at tt, where most of the macro is idle for
+* long stretches; wake_ns moved from 82.83 ns to 82.96 ns, the standby
+* current from 0.031 uA to 0.029 uA, and the errors stayed 0.
+.options klu bypass=1
 
 .control
-tran 200p 1.69u 0 500p
+tran 200p 1.69u 0 1n
 write wake.raw
 .endc
 

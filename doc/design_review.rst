@@ -146,8 +146,8 @@ the last column says so, and the item is in the pending list.
      - serious
      - Periphery logic on VDDH from ``periphery_pump``; wide loads (LE,
        WDEN, precharge gates, SR latch, Q) charged from VDD.
-     - ``function_tt`` and ``pattern``; ``pump`` bench; the pattern prints
-       the lowest VDDH at a rising edge (its row is not yet added).
+     - ``function_tt`` and ``pattern``; ``pump`` bench; the pattern's
+       lowest VDDH at a rising edge (row ``vddh_edge``).
    * - R12
      - A deselected row's WL driver stayed on through a weak keeper, so the
        next access to another row drained VPPWL.
@@ -187,15 +187,17 @@ the last column says so, and the item is in the pending list.
      - serious
      - nfet_01v8_lvt pair comparing RBL with 0.8 VDD from a poly divider,
        enabled from the WL kick until sense.
-     - ``control`` bench (``rbl_drop_mv``) and ``sense_margin``. The read
-       after 20 idle cycles is not in the wake bench yet (pending).
+     - ``sense_margin`` (the pattern's least bitline differential at
+       SAE). The read after 20 idle cycles is not in the wake bench yet
+       (pending).
    * - R18
      - The VDDH load was half counted, and a doubler of 16.5 kohm would sag
        under 1.2 V.
      - serious
      - Loads counted block by block from runs (design notes); LE, WDEN, the
        precharge gates and the output latch moved to VDD.
-     - The pattern's lowest VDDH at an edge; still under 1.2 V (pending).
+     - Row ``vddh_edge`` (the pattern's lowest VDDH at an edge); still
+       under 1.2 V at ss_cold (pending).
    * - R19
      - Pre-drivers on VDDH lose the pump's first transfers at start-up.
      - serious
@@ -206,15 +208,16 @@ the last column says so, and the item is in the pending list.
      - serious
      - Counter nodes that only fall, through nfet_01v8_lvt, once per wake;
        the clamp latch is released by CLK and the last count in series.
-     - ``control`` bench ``release_ns``; no row yet (pending).
+     - The ``wake`` row and ``wake_order``. The row for the time from the
+       second edge to the clamps' release is not built yet (pending).
    * - R21
      - SLEEP rising just before an edge let the clamps land inside an access.
      - serious
      - SLEEP is sampled by the input latch (open only while CLK is low and
        no access runs); a sampled SLEEP blocks the launch, and the clamp is
        set only while no access runs.
-     - ``control`` bench ``sleep_clamp_ns``. SLEEP during a read and 100 ps
-       before an edge with CE high are not in the wake bench yet (pending).
+     - Nothing yet: SLEEP during a read and SLEEP 100 ps before an edge
+       with CE high are not in the wake bench yet (pending).
    * - M5
      - The VDDH precharge device had no gate drive that worked both awake
        and asleep.
@@ -231,7 +234,8 @@ the last column says so, and the item is in the pending list.
      - The plan's CPU figures exceed the 30 minutes that CI aims at.
      - minor
      - Transient ramps in the snm bench, a shorter write bench with a
-       200 ps step, KLU in the whole-macro benches; CPU per bench recorded.
+       200 ps step, KLU and a source-stepping operating point in the
+       whole-macro benches; CPU per bench recorded.
      - The CPU table in the design notes.
    * - M8
      - Bitlines in sleep were stated two ways.
@@ -243,8 +247,10 @@ the last column says so, and the item is in the pending list.
      - An ideal switch stood in for the CPLRDY handshake in the snm bench.
      - minor
      - The snm bench drives WLEN 5.5 ns after the CPL kick, the slowest
-       CPLRDY of the ``cpl`` bench (4.0 ns at ss_cold) with margin.
-     - ``snm`` bench.
+       CPLRDY of the ``cpl`` bench (4.0 ns at ss_cold) with margin. This
+       timing is taken from the core's bench, not from the control's own
+       run at each corner, so the fix is not complete.
+     - ``snm`` bench; timing from the control's run is pending.
    * - M10
      - The wake bench discharges internal nodes through ideal switches.
      - minor

@@ -6,8 +6,15 @@ image-sensor readout chip. Its cell array is dual-boosted: on a read the
 selected row's cell power line (CPL, the pull-up sources and n-well of that
 row) is boosted to about 1.9 VDD first and its wordline (WL) to about 1.5 VDD
 after it, which raises both the read current and the read noise margin. On a
-write only the WL is boosted and the CPL stays at VDD. Between frames the
-periphery powers down while the array keeps its data on VDD.
+write only the WL is boosted and the CPL stays at VDD.
+
+The macro has two supply domains. The array, the boosters, the row switches,
+the bitline precharge, the output latches and the sleep sequencer run from
+VDD at all times. The periphery logic (input latches, access phases, decoder,
+StrongARM latches, replica detector and write timer) runs from VDDH, a rail
+of about 1.2 V to 1.5 V that the periphery pump makes from VDD while CLK runs.
+Between frames SLEEP stops the pump, VDDH decays, and the array keeps its
+data on VDD.
 
 Every block is drawn at transistor level: leaf cells as xschem schematics in
 `xschem/`, the levels above them as SPICE in `spice/`, and the benches as
@@ -20,19 +27,23 @@ plain ngspice decks in `benches/`.
    |                    |                                |         ^
  +-v--------------+  +--v----------+  +----------+   +---v---------+----+
  | timing_control |->| row_decoder |->|row_switch|-->|  16 x 16 bitcell  |
- | (VDDP and AON) |  | (VDDP)      |  | x16 (AON)|   |  array + replica  |
- +--+----------+--+  +-------------+  +-^---^----+   +---+---------+----+
-    | kicks    | PRE_B WDEN SAE          |   |            | BL/BLB  |
- +--v----------+--+                  VPPWL VPPCPL    +---v---------+----+
- | boost_core     |----------------------+---+       | column x16:      |
- | wl_booster,    |                                  | precharge,       |
- | cpl_booster,   |                                  | write_driver,    |
- | row 0 switch   |                                  | sense_amp        |
- +----------------+                                  +------------------+
+ | (VDDH and AON) |  | (VDDH)      |  | x16 (AON)|   |  array + replica  |
+ +--+---+------+--+  +-------------+  +-^---^----+   +---+---------+----+
+    |   |      | PRE WDEN SAE            |   |            | BL/BLB  |
+    |   |   +--v-------------+       VPPWL VPPCPL    +---v---------+----+
+    |   |   | boost_core     |-----------+---+       | column x16:      |
+    |   |   | wl_booster,    |                       | precharge,       |
+    |   |   | cpl_booster,   |                       | write_driver,    |
+    |   |   | row 0 switch   |                       | sense_amp        |
+    |   |   +----------------+                       +------------------+
+ +--v---v---------+
+ | periphery_pump |  VDD -> VDDH, clocked by CLK, off in sleep
+ +----------------+
 ```
 
-AON blocks run from VDD at all times. VDDP is the periphery rail behind the
-header in `timing_control`, switched off by SLEEP.
+AON blocks run from VDD at all times. Inside `timing_control` the capture,
+phase, replica and timer blocks run from VDDH and the sleep and wake
+sequencer with its clamps from VDD.
 
 ## 2. Ports
 
@@ -41,20 +52,21 @@ D0 to D15, Q0 to Q15).
 
 | Pin      | Direction | Function |
 |----------|-----------|----------|
-| CLK      | input     | Clock, 40 MHz. An access starts on a rising edge with CE high. |
-| CE       | input     | Access enable, captured on the rising edge. |
-| WE       | input     | 1 writes D to word A, 0 reads word A to Q. Captured on the rising edge. |
-| A[3:0]   | input     | Word address, captured on the rising edge. |
-| D[15:0]  | input     | Write data, captured on the rising edge. |
-| Q[15:0]  | output    | Read data, held from one read to the next and through sleep. |
-| SLEEP    | input     | 1 powers the periphery down; the array keeps its data on VDD. |
+| CLK      | input     | Clock, 40 MHz. An access starts on a rising edge with CE high. CLK also clocks the periphery pump, so it must run while the macro is awake. |
+| CE       | input     | Access enable, sampled at the rising edge. |
+| WE       | input     | 1 writes D to word A, 0 reads word A to Q. Sampled at the rising edge. |
+| A[3:0]   | input     | Word address, sampled at the rising edge. |
+| D[15:0]  | input     | Write data, sampled at the rising edge. |
+| Q[15:0]  | output    | Read data, held from one read to the next, through sleep and through any pause of CLK. |
+| SLEEP    | input     | 1 stops the pump and powers the periphery down once no access runs; the array keeps its data on VDD. |
 | VDD, VSS | supply    | 0.8 V to 0.9 V, and ground. |
 
-After SLEEP falls, the first access may launch on the third rising edge. An
-edge that comes less than 4 ns after SLEEP falls (the recovery time) is not
-counted. The benches drive every input through 500 ohm with 100 ps edges,
-change inputs at the falling edge, and load each Q with 10 fF and an
-inverter.
+The inputs pass through latches that are open while CLK is low and no access
+runs, so each input must be stable from the falling edge before a rising edge
+until that edge. A SLEEP seen at a rising edge blocks that edge's access.
+After SLEEP falls, the first access may launch on the third rising edge. The
+benches drive every input through 500 ohm with 100 ps edges, change inputs at
+the falling edge, and load each Q with 10 fF and an inverter.
 
 ## 3. Results
 
@@ -107,7 +119,9 @@ configuration in `signoff/`) run with:
 
     make test
 
-`make snm`, `make wake`, `make write` and `make cpl` run the other benches at
-one corner (`CORNER=ss_cold` and so on), each printing its table. `.ci/run`
+`make snm`, `make wake`, `make write`, `make cpl`, `make pump` and
+`make column` run the other benches at one corner (`CORNER=ss_cold` and so
+on), each printing its table. `make stimuli` regenerates the committed
+stimulus files of the pattern and wake benches from `measure/`. `.ci/run`
 installs what is missing, builds every netlist from source and runs
 `make test`.
