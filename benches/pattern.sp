@@ -124,7 +124,10 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 * voltages moved less than the tolerances keeps its last currents) cut the
 * CPU of a 500 ns run at tt by 22%; the WL, CPLRDY and SAE edges moved by
 * under 0.25 ns either way, the size of the step cap's own effect above.
-.options klu bypass=1
+* With bypass, source stepping alone lost the operating point at several
+* corners and ngspice fell back to a transient one, so gmin stepping comes
+* first here (it converged at every corner in scratch runs of 23 Dec 2026).
+.options klu bypass=1 gminsteps=1
 
 .control
 tran 200p 2.212u 0 500p

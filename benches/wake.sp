@@ -157,7 +157,10 @@ sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 * last currents) halved the CPU at tt, where most of the macro is idle for
 * long stretches; wake_ns moved from 82.83 ns to 82.96 ns, the standby
 * current from 0.031 uA to 0.029 uA, and the errors stayed 0.
-.options klu bypass=1
+* With bypass, source stepping alone lost the operating point at several
+* corners and ngspice fell back to a transient one, so gmin stepping comes
+* first here (it converged at every corner in scratch runs of 23 Dec 2026).
+.options klu bypass=1 gminsteps=1
 
 .control
 tran 200p 1.69u 0 1n

@@ -447,6 +447,36 @@ a sample at tt, and sample 1 gave lobes of 435 mV and 486 mV, against
 are now traced by a 152 ns transient ramp (3.2 s a sample), which gives the
 supplied sweep's lobes.
 
+2.32 Accesses that overrun at fs_cold and ss_cold
+------------------------------------------------
+
+In the sign-off run of 23 December 2026 (commit 6704c3a, schematic) the
+pattern passed at tt, ff_hot and sf_hot, and lost 336 bits at ss_cold and at
+fs_cold. At ss_cold the periphery pump never starts (0.37 V at the third
+edge on its own bench, 0.53 V at the pattern's edges): its pre-drivers on
+VDD were made small for the power at tt (section 4.2). At fs_cold the pump
+alone holds 1.33 V under its bench's 40 uA load, but the macro's VDDH fell
+to 1.12 V at its edges, the accesses end late in their cycle and the input
+latches miss the next edge's WE, so the errors start at the first read
+(cycle 19). The first run of the day, on an earlier cut of the control
+(before the keepers of section 2.26), lost 80 bits there. Both
+corners stay open: the pump must hold VDDH at both without the power at tt
+going over its limit.
+
+2.33 Sign-off CPU over its budget
+---------------------------------
+
+The two-domain macro has 3,863 MOS devices, against about 2,900 in the
+first circuit, and its pump switches large plates at every clock edge. A
+200 ns run of the pattern at tt took 1,096 time points and 6,255 Newton
+iterations, 5.7 an accepted point, and 75 s of its 93 s of analysis went
+into device evaluation (scratch run with ``rusage``). The sign-off run of
+d95a821 took 243 CPU minutes against 200. Device bypass (``.options
+bypass=1``) in the two whole-macro decks cut the device evaluation by about
+a quarter in the pattern and by half in the wake bench, whose macro is idle
+for long stretches, with figures as given beside the option in each deck
+(section 3).
+
 3. Simulation time
 ==================
 
