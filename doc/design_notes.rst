@@ -259,7 +259,10 @@ When an access runs past the next rising edge, the address flip-flops still
 capture the new address. In a whole-macro run at tt the selected row moved
 from 10 to 5 while WLEN was high and VPPWL boosted, and VPPWL fell to 0.31 V.
 The clock to the address and data flip-flops must be held while an access is
-in flight. This is not yet in the circuit.
+in flight. In the two-domain macro the flip-flops gave way to latches that
+are open only while CLK is low and no access runs, so an overrunning access
+keeps its address and the next edge's inputs are lost instead (section
+2.32); the pattern's ordering check counts two WLs high at once.
 
 2.15 Wake clamp late at ss_cold
 -------------------------------
@@ -450,18 +453,27 @@ supplied sweep's lobes.
 2.32 Accesses that overrun at fs_cold and ss_cold
 ------------------------------------------------
 
-In the sign-off run of 23 December 2026 (commit 6704c3a, schematic) the
+In the sign-off run of 23 December 2026 on commit df26925 (schematic) the
 pattern passed at tt, ff_hot and sf_hot, and lost 336 bits at ss_cold and at
 fs_cold. At ss_cold the periphery pump never starts (0.37 V at the third
-edge on its own bench, 0.53 V at the pattern's edges): its pre-drivers on
-VDD were made small for the power at tt (section 4.2). At fs_cold the pump
-alone holds 1.33 V under its bench's 40 uA load, but the macro's VDDH fell
-to 1.12 V at its edges, the accesses end late in their cycle and the input
-latches miss the next edge's WE, so the errors start at the first read
-(cycle 19). The first run of the day, on an earlier cut of the control
-(before the keepers of section 2.26), lost 80 bits there. Both
-corners stay open: the pump must hold VDDH at both without the power at tt
-going over its limit.
+edge on its own bench; VDDH stays near VDD, 0.80 V at the pattern's lowest
+edge): its pre-drivers on VDD were made small for the power at tt (section
+4.2). At fs_cold the pump alone holds 1.33 V under its bench's 40 uA load,
+but the macro's VDDH fell to 0.96 V at its lowest edge, the accesses end
+late in their cycle and the input latches miss the next edge's WE, so the
+errors start at the first read (cycle 19). Both corners stay open: the pump
+must hold VDDH at both without the power at tt going over its limit.
+
+The lowest VDDH is sensitive to the state that the run starts from. With
+the operating point found by source stepping and no device bypass (run on
+d95a821), VDDH at the lowest edge was 1.23 V at tt, 1.12 V at fs_cold and
+0.53 V at ss_cold; with gmin stepping and bypass (df26925) it was 1.19 V,
+0.96 V and 0.80 V. At tt the lowest edge is the first access edge, the third
+after the opening release, where the pump is still starting, so the 1.2 V
+row fails there by 8 mV; from the ninth edge on VDDH is at least 1.22 V at
+an edge and 1.34 V on average. The first
+run of the day, on an earlier cut of the control (before the keepers of
+section 2.26), lost 80 bits at fs_cold.
 
 2.33 Sign-off CPU over its budget
 ---------------------------------
@@ -471,50 +483,230 @@ first circuit, and its pump switches large plates at every clock edge. A
 200 ns run of the pattern at tt took 1,096 time points and 6,255 Newton
 iterations, 5.7 an accepted point, and 75 s of its 93 s of analysis went
 into device evaluation (scratch run with ``rusage``). The sign-off run of
-d95a821 took 243 CPU minutes against 200. Device bypass (``.options
+d95a821 (with the changes of 6704c3a other than bypass) took 243 CPU minutes
+against 200. Device bypass (``.options
 bypass=1``) in the two whole-macro decks cut the device evaluation by about
 a quarter in the pattern and by half in the wake bench, whose macro is idle
-for long stretches, with figures as given beside the option in each deck
-(section 3).
+for long stretches, with figures as given beside the option in each deck.
+Under bypass, source stepping lost the operating point at five of eleven
+runs, so gmin stepping now comes first in those decks, and the sign-off of
+df26925 took 132 CPU minutes (section 3.2).
 
 3. Simulation time
 ==================
 
-A four-cycle run of the whole macro at tt (the pattern deck stopped at
-135 ns) took 136 s of CPU with a 100 ps maximum step, 100 s with 200 ps and
-79 s with 400 ps. About 56 s of each is netlist expansion and the operating
-point, and each time point costs about 55 ms, so the full pattern (2.21 us)
-runs with a 200 ps maximum step at about 13,000 points.
+3.1 Cost of a whole-macro run
+-----------------------------
 
-The table below gives each whole-macro run's time in the sign-off run of
-22 December 2026 (schematic), where eight simulations shared eight cores, so
-it is close to CPU time.
+Under the first circuit's plan, a four-cycle run of the whole macro at tt
+(the pattern deck stopped at 135 ns) took 136 s of CPU with a 100 ps
+maximum step, 100 s with 200 ps and 79 s with 400 ps, before the full
+pattern was written.
+
+The two-domain macro has 3,863 MOS devices. A 200 ns run of its pattern
+deck at tt (a scratch copy of the sign-off deck with ``rusage``, 23 December
+2026) took 1,096 time points, of which 172 were rejected, and 6,255 Newton
+iterations, 5.7 an accepted point. Of its 93 s of analysis, 75 s went into
+device evaluation and 8.8 s into factoring; expanding the netlist took 14 s
+more. A run's time therefore follows its Newton iterations, at about 11 ms
+each.
+
+3.2 The sign-off's CPU
+----------------------
+
+The table gives each bench's minutes at each corner in the sign-off run of
+23 December 2026 on commit df26925 (schematic), where at most eight
+simulations shared eight cores, so each is close to its CPU time. The
+mismatch benches give the sum of their 40 samples at each corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - pattern, min
-     - wake, min
-   * - tt
-     - 19
-     - 17
-   * - ss_cold
-     - 14
-     - 12
-   * - ff_hot
-     - 26
-     - 22
-   * - fs_cold
-     - 18
-     - 16
-   * - sf_hot
-     - 20
-     - 14
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+     - Total
+   * - pattern
+     - 13.8 (and 10.0 at 0.75 V)
+     - 5.0
+     - 15.1
+     - 11.3
+     - 13.8
+     - 69.0
+   * - wake
+     - 5.4
+     - 8.9
+     - 5.7
+     - 7.0
+     - 6.4
+     - 33.4
+   * - snm (40 samples)
+     - 2.3
+     - 2.3
+     - 2.3
+     - 2.3
+     - 2.3
+     - 11.5
+   * - write (40 samples)
+     - 2.5
+     - 2.5
+     - 2.6
+     - 2.4
+     - 2.4
+     - 12.4
+   * - pump, column, cpl, sa_offset
+     - 2.0
+     - 1.2
+     - 1.1
+     - 1.0
+     - 1.0
+     - 6.5
 
-The pattern at 0.75 V took 15 minutes. The whole run took 47 minutes on
-eight cores and 297 CPU minutes, and ``.ci/run`` on a clean clone of commit
-56d5278 took 51 minutes (321 CPU minutes), against the 30 minutes that CI
-aims at. The
-400 mismatch samples of the ``snm`` and ``write`` benches take most of the
-remainder.
+``/usr/bin/time`` gave the whole run 132 CPU minutes (7,765 s user and
+178 s system) and 22.7 minutes on eight cores. The pattern at ss_cold is
+short because the macro barely switches with its pump collapsed; a pattern
+that works there will cost about as much as at tt.
+
+The runs that led to this budget were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - CPU minutes
+   * - 22 December 2026, commit 56d5278 (first circuit, periphery on VDD)
+     - KLU, a 200 ps step in the pattern
+     - 297 (321 in ``.ci/run``)
+   * - 23 December 2026, first run of the two-domain macro
+     - snm halves traced by a transient ramp, a 65 ns write bench, a
+       500 ps step in the pattern
+     - about 210
+   * - 23 December 2026, commit d95a821 with the step and operating-point
+       changes that 6704c3a commits
+     - pump and column benches added, keepers in the control, the clock
+       stopped in the wake bench's bled sleeps, 1 ns step in the wake
+       bench, source stepping for every operating point
+     - 243
+   * - 23 December 2026, commit 6704c3a
+     - device bypass in the pattern and wake decks
+     - 133, but source stepping lost five operating points and ngspice fell
+       back to transient ones, one of which failed (pattern at fs_cold)
+   * - 23 December 2026, commit df26925
+     - gmin stepping first in those two decks
+     - 132
+
+4. Two supply domains
+=====================
+
+4.1 VDDH load
+-------------
+
+The VDDH load was counted from a scratch run of the pattern deck at tt
+with the macro's VDDH split by block through zero-volt sources
+(23 December 2026, schematic, before the latch-enable keeper of
+section 2.26). The table gives each block's average current from VDDH over
+the march, and the charge that one read cycle draws (cycle 19, a read of
+row 0 after 16 writes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Over the march, uA
+     - One read cycle, fC
+   * - ``timing_control``
+     - 36.6
+     - 1,214
+   * - ``row_decoder``
+     - 5.8
+     - 81
+   * - ``boost_core`` (pre-drivers)
+     - 5.8
+     - 186
+   * - 16 columns (StrongARM and data latch)
+     - 7.5
+     - 404
+   * - Total
+     - 55.7
+     - 1,885
+
+The control dominates. About 40% of its charge is the global nets that
+it drives on VDDH (SAE, PRE, CPLSEL, WLEN, DEC_EN and the kicks) and the
+rest is its own logic, measured with those nets unloaded in a scratch bench
+of the control (650 fC a read). The latch enable and WDEN, which only VDD
+gates take, were moved to VDD; CPLSEL and WLEN cannot move, because the
+row switches' NAND gates on the boosted rails need an input above VDD to
+stay off while the rail is boosted, and SAE gates the StrongARM's VDDH
+reset devices. The same run drew 175 uW over the march, of which the pump
+drew 103 uW from VDD.
+
+4.2 Periphery pump
+------------------
+
+The pump is a cross-coupled doubler with two 2.9 pF flying capacitors and a
+2.1 pF reservoir (about 4,000 um2 of MIM), plate drivers of 50 um
+pfet_01v8 in 1 um fingers and 12 um nfet_01v8_lvt, output switches of
+12 um whose gates are pulled to VSS while they deliver, and 10 um charging
+switches gated from small unloaded boosters. A clocked comparator on VDD
+compares a 1.2 Mohm divider of VDDH with VDD at each edge and skips a cycle
+while VDDH is above about 1.85 VDD, which keeps idle power and the ff_hot
+nodes low. Its figures on its own bench (``pump``, 40 uA of bursty load,
+schematic, sign-off run of 23 December 2026 on commit df26925) are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - VDDH at the third edge after release, V
+     - 1.284
+     - 0.368
+     - 1.507
+     - 1.185
+     - 1.249
+   * - Lowest VDDH at an edge, loaded, V
+     - 1.463
+     - 0.446
+     - 1.682
+     - 1.330
+     - 1.469
+   * - Highest node, V
+     - 1.596
+     - 1.528
+     - 1.792
+     - 1.652
+     - 1.587
+   * - Power from VDD, loaded, uW
+     - 79.9
+     - 32.9
+     - 96.1
+     - 80.7
+     - 81.0
+   * - Power from VDD, idle, uW
+     - 3.71
+     - 19.4
+     - 1.66
+     - 1.15
+     - 3.75
+   * - Current asleep, uA
+     - 0.067
+     - 0.056
+     - 0.480
+     - 0.060
+     - 0.087
+
+The pump collapses at ss_cold and at the sf 0 C crossing, because its
+pre-drivers on VDD were made small for power at tt and each rising
+pre-driver edge takes 3 ns to 4 ns there. A version with the earlier
+pre-driver widths and 150 um plate drivers held 1.262 V loaded at ss_cold
+but drew 100 uW at tt (scratch run). The pre-drivers therefore break design
+rule 8 (timed pull-ups on VDD sized at ss_cold), and the ss_cold rows stay
+open until the pump meets both corners.

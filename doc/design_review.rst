@@ -234,8 +234,9 @@ the last column says so, and the item is in the pending list.
      - The plan's CPU figures exceed the 30 minutes that CI aims at.
      - minor
      - Transient ramps in the snm bench, a shorter write bench with a
-       200 ps step, KLU and a source-stepping operating point in the
-       whole-macro benches; CPU per bench recorded.
+       200 ps step, KLU and device bypass in the whole-macro benches, and
+       source stepping for the other benches' operating points; the whole
+       sign-off took 132 CPU minutes (22.7 minutes on eight cores).
      - The CPU table in the design notes.
    * - M8
      - Bitlines in sleep were stated two ways.
