@@ -152,7 +152,8 @@ sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 
 * KLU factors this macro-sized matrix about four times faster than the
 * default solver. The time step is capped at 1 ns: this bench only reads,
-* and its figures came out the same as with a 500 ps cap. Device bypass (a
+* and at tt wake_ns and the errors came out the same as with a 500 ps cap,
+* and the standby current 2% higher. Device bypass (a
 * device whose terminal voltages moved less than the tolerances keeps its
 * last currents) halved the CPU at tt, where most of the macro is idle for
 * long stretches; wake_ns moved from 82.83 ns to 82.96 ns, the standby
