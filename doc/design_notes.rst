@@ -566,7 +566,9 @@ mismatch benches give the sum of their 40 samples at each corner.
      - 6.5
 
 ``/usr/bin/time`` gave the whole run 132 CPU minutes (7,765 s user and
-178 s system) and 22.7 minutes on eight cores. The pattern at ss_cold is
+178 s system) and 22.7 minutes on eight cores. ``.ci/run`` on a clean clone of
+commit 308a82c, with an empty HOME, took 22.9 minutes (1,375 s) and 130 CPU
+minutes, and its sign-off ended SIGNOFF OPEN with the same table. The pattern at ss_cold is
 short because the macro barely switches with its pump collapsed; a pattern
 that works there will cost about as much as at tt.
 
