@@ -478,19 +478,15 @@ section 2.26), lost 80 bits at fs_cold.
 2.33 Sign-off CPU over its budget
 ---------------------------------
 
-The two-domain macro has 3,863 MOS devices, against about 2,900 in the
-first circuit, and its pump switches large plates at every clock edge. A
-200 ns run of the pattern at tt took 1,096 time points and 6,255 Newton
-iterations, 5.7 an accepted point, and 75 s of its 93 s of analysis went
-into device evaluation (scratch run with ``rusage``). The sign-off run of
-d95a821 (with the changes of 6704c3a other than bypass) took 243 CPU minutes
-against 200. Device bypass (``.options
-bypass=1``) in the two whole-macro decks cut the device evaluation by about
-a quarter in the pattern and by half in the wake bench, whose macro is idle
-for long stretches, with figures as given beside the option in each deck.
-Under bypass, source stepping lost the operating point at five of eleven
-runs, so gmin stepping now comes first in those decks, and the sign-off of
-df26925 took 132 CPU minutes (section 3.2).
+The sign-off run of d95a821 (with the changes of 6704c3a other than bypass)
+took 243 CPU minutes against 200. A whole-macro run's time follows its
+Newton iterations, four fifths of it device evaluation (section 3.1). Device
+bypass (``.options bypass=1``) in the two whole-macro decks cut the CPU by
+about a fifth in the pattern and by half in the wake bench, whose macro is
+idle for long stretches, with figures as given beside the option in each
+deck. Under bypass, source stepping lost the operating point at five of
+eleven runs, so gmin stepping now comes first in those decks, and the
+sign-off of df26925 took 132 CPU minutes (section 3.2).
 
 3. Simulation time
 ==================

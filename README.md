@@ -12,7 +12,7 @@ The macro has two supply domains. The array, the boosters, the row switches,
 the bitline precharge, the output latches and the sleep sequencer run from
 VDD at all times. The periphery logic (input latches, access phases, decoder,
 StrongARM latches, replica detector and write timer) runs from VDDH, a rail
-of about 1.2 V to 1.5 V that the periphery pump makes from VDD while CLK runs.
+of about 1.2 V to 1.8 V that the periphery pump makes from VDD while CLK runs.
 Between frames SLEEP stops the pump, VDDH decays, and the array keeps its
 data on VDD.
 
