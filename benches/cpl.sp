@@ -106,6 +106,9 @@ cwire_kwl    kwl    0 10f
 *------------------------------------------------------------------------------
 xcore kwl kcpl sel0 cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vddh vdd 0
 + boost_core
+* VPPWL and VPPCPL rails across the 16 row switches, estimated
+cwire_vppwl  vppwl  0 37f
+cwire_vppcpl vppcpl 0 60f
 
 xrow1  sel1 cplsel wlen vppwl vppcpl wl1  cpl1  vdd 0 row_switch
 xrow2  0    cplsel wlen vppwl vppcpl wl2  cpl2  vdd 0 row_switch

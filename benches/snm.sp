@@ -24,6 +24,9 @@ rwlen   wlen_drive   wlen   500
 rbwl    wlen_drive   bwl    500
 
 xcore bwl bcpl sel cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vddh_core vdd_core 0 boost_core
+* VPPWL and VPPCPL rails across the 16 row switches, estimated
+cwire_vppwl  vppwl  0 37f
+cwire_vppcpl vppcpl 0 60f
 
 xswitch1  idle idle idle vppwl vppcpl wl1  cpl1  vdd_core 0 row_switch
 xswitch2  idle idle idle vppwl vppcpl wl2  cpl2  vdd_core 0 row_switch

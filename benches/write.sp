@@ -36,6 +36,9 @@ rboost  boost_drive boost  500
 * boost core: WL booster and row 0's switch, CPL booster idle
 * ---------------------------------------------------------------------------
 xcore boost idle sel idle wlen wlup cplrdy vppwl vppcpl wl cpl vddh vdd 0 boost_core
+* VPPWL and VPPCPL rails across the 16 row switches, estimated
+cwire_vppwl  vppwl  0 37f
+cwire_vppcpl vppcpl 0 60f
 
 * the other rows' switches, deselected, on the same rails
 xswitch1  idle idle idle vppwl vppcpl wl1  cpl1  vdd 0 row_switch

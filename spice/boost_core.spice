@@ -1,5 +1,5 @@
 *******************************************************************************
-* boost_core.spice  boosters, row 0 switch and rail wire loads
+* boost_core.spice  boosters and row 0 switch, the drawn unit
 *******************************************************************************
 
 .subckt boost_core BOOST_WL BOOST_CPL SEL0 CPLSEL WLEN WLUP CPLRDY VPPWL
@@ -16,11 +16,7 @@ xcpl   BOOST_CPL CPLSEL CPLRDY  VPPCPL  VDDH VDD VSS cpl_booster
 *------------------------------------------------------------------------------
 xrow0  SEL0 CPLSEL WLEN VPPWL VPPCPL WL0 CPL0 VDD VSS row_switch
 
-*------------------------------------------------------------------------------
-* rail wire and well loads
-*------------------------------------------------------------------------------
-* Whole-array estimates, held here because the core is the drawn unit.
-cwire_vppwl   VPPWL   VSS  37f
-cwire_vppcpl  VPPCPL  VSS  60f
+* The VPPWL and VPPCPL rails run on across the other 15 rows; their wire
+* load belongs to the level that draws them, not to this unit.
 
 .ends boost_core

@@ -95,4 +95,7 @@ cwire_sel13      SEL13     VSS 10f
 cwire_sel14      SEL14     VSS 10f
 cwire_sel15      SEL15     VSS 10f
 cwire_vddh       VDDH      VSS 100f
+* VPPWL and VPPCPL rails across the 16 row switches, estimated
+cwire_vppwl      VPPWL     VSS 37f
+cwire_vppcpl     VPPCPL    VSS 60f
 .ends tanboost
