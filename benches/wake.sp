@@ -1,4 +1,4 @@
-* wake.sp  sleep, three releases, 16 reads of a preloaded array
+* wake.sp  sleeps, releases and reads of a preloaded array
 * ===========================================================================
 
 .include spice/tanboost.spice
@@ -164,7 +164,7 @@ sbleed33 xdut.blb15  0 bleed 0 bleed_switch
 .options klu bypass=1 gminsteps=1
 
 .control
-tran 200p 1.69u 0 1n
+tran 200p 2.57u 0 1n
 write wake.raw
 .endc
 

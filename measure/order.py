@@ -10,6 +10,9 @@ from measure.raw import RawError
 CPL_OVER_WL = 0.1
 CPL_BOOSTED = 0.15
 
+# A race cycle is a read whose edge meets SLEEP, and may or may not launch.
+READS = ("read", "race")
+
 
 def faults(time, wordlines, cpls, precharge_gate, vdd, cycles):
     """Ordering faults of a run, one entry per cycle, kind and row, as
@@ -55,7 +58,7 @@ def faults(time, wordlines, cpls, precharge_gate, vdd, cycles):
             instant = time[window][clash[0]]
             note(index, "precharge", None, f"precharge on under a WL at {instant * 1e9:.2f} ns")
 
-        if cycle.kind == "read":
+        if cycle.kind in READS:
             row = cycle.address
             margin = cpls[row][window] - wordlines[row][window]
             under = np.flatnonzero(up[row] & (margin < CPL_OVER_WL))
@@ -64,7 +67,7 @@ def faults(time, wordlines, cpls, precharge_gate, vdd, cycles):
                      f"under {CPL_OVER_WL * 1e3:.0f} mV")
 
         for row in np.flatnonzero(boosted[:, window].any(axis=1)):
-            if cycle.kind != "read" or row != cycle.address:
+            if cycle.kind not in READS or row != cycle.address:
                 note(index, "boost", row, f"CPL{row} boosted outside a read of row {row}")
 
     return sorted(((index, text) for (index, _, _), text in found.items()), key=lambda item: item[0])

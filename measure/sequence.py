@@ -26,7 +26,7 @@ OPENING_IDLE = 3
 
 @dataclass(frozen=True)
 class Cycle:
-    kind: str            # "idle", "write" or "read"
+    kind: str            # "idle", "write", "read" or "race" (a read that meets SLEEP)
     address: int = 0
     data: int = 0        # word written, or word expected on a read
     sleep: bool = False  # SLEEP level during this cycle

@@ -1,5 +1,5 @@
 # =============================================================================
-# wake.py  sleep, three releases and 16 reads: stimulus and figures
+# wake.py  sleeps, releases and reads: stimulus and figures
 # =============================================================================
 
 import sys
@@ -16,29 +16,40 @@ WORDS = (0xFFFF, 0x1234, 0xEDCB, 0x5A5A, 0xA5A5, 0x0F0F, 0xF0F0, 0x3C3C,
          0xC3C3, 0x6996, 0x8421, 0x7BDE, 0x0000, 0x9669, 0x1E1E, 0xE1E1)
 Q_PRESET = 0x0000
 
-# Releases: the edge index near which SLEEP falls, its offset from that
-# edge, the addresses read after it, and whether VDDH is bled first.
-RELEASES = (
-    (4, -100e-12, range(0, 6), False),
-    (30, 6e-9, range(6, 11), True),
-    (58, 13e-9, range(11, 16), True),
+# Sleeps in order. Each gives how SLEEP rises ("idle": in the middle of the
+# cycle after the last access, "read": 8 ns into the last read, "race":
+# 100 ps before the edge of the last cycle, which has CE high), the edge near
+# which SLEEP falls and its offset from that edge, whether the long-sleep
+# bleed runs, and the cycles from the first access after the release.
+READ = lambda address: Cycle("read", address, WORDS[address])
+SLEEPS = (
+    (None, 4, -100e-12, False, [READ(a) for a in range(0, 6)] + [Cycle("idle")]),
+    ("idle", 30, 6e-9, True, [READ(a) for a in range(6, 11)] + [Cycle("idle")]),
+    ("idle", 58, 13e-9, True, [READ(a) for a in range(11, 14)] + [Cycle("idle")] * 20
+     + [READ(14), READ(15)]),
+    ("read", 89, 18e-9, False, [READ(14), Cycle("race", 1)]),
+    ("race", 97, 2e-9, False, [READ(15), Cycle("idle")]),
 )
+ENTRY = {"idle": PERIOD / 2, "read": 8e-9, "race": -100e-12}
 BLEED_AFTER_SLEEP = 20e-9
 BLEED_BEFORE_RELEASE = 30e-9
 STANDBY_WINDOW = (130e-9, 40e-9)
+STANDBY_SLEEP = 2
 
 
 def plan():
     """Cycles, SLEEP steps, bleed windows and, per release, its instant and
-    the index of its first read."""
+    the index of its first access."""
     cycles = [Cycle("idle")] * 4
     steps = [(0.0, 1)]
     bleeds, releases = [], []
-    for number, (edge, offset, addresses, bleed) in enumerate(RELEASES):
-        if number:
-            asleep = edge_time(len(cycles)) + PERIOD / 2
+    for entry, edge, offset, bleed, after in SLEEPS:
+        if entry == "idle":
+            asleep = edge_time(len(cycles)) + ENTRY[entry]
+        elif entry is not None:
+            asleep = edge_time(len(cycles) - 1) + ENTRY[entry]
+        if entry is not None:
             steps.append((asleep, 1))
-            cycles += [Cycle("idle")] * (edge - len(cycles))
         release = edge_time(edge) + offset
         steps.append((release, 0))
         if bleed:
@@ -47,8 +58,7 @@ def plan():
         # so the access launches on the third edge after the release edge.
         cycles += [Cycle("idle")] * (edge + 3 - len(cycles))
         releases.append((release, len(cycles)))
-        cycles += [Cycle("read", address, WORDS[address]) for address in addresses]
-        cycles += [Cycle("idle")]
+        cycles += after
     return cycles, steps, bleeds, releases
 
 
@@ -61,7 +71,7 @@ def stopped_edges():
     stopped = []
     falls = [time for time, bit in steps if bit == 0]
     rises = [time for time, bit in steps if bit == 1][1:]
-    for (edge, _, _, bleed), release in zip(RELEASES, falls):
+    for (_, edge, _, bleed, _), release in zip(SLEEPS, falls):
         if not bleed:
             continue
         asleep = max(time for time in rises if time < release)
@@ -139,11 +149,40 @@ def standby_ua(time, supply_current, release):
     return -np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)) / (t[-1] - t[0]) * 1e6
 
 
+def race_outcome(time, outputs, vdd, index, previous, word):
+    """The word on Q at the end of a cycle whose edge raced SLEEP: the word
+    read if the access launched, the earlier word if SLEEP blocked it, and
+    None for a mix of the two or a level in between."""
+    instant = edge_time(index + 1) - 1e-9
+    bits = []
+    for bit in range(BITS):
+        level = sequence.value_at(time, outputs[bit], instant)
+        if level >= 0.7 * vdd:
+            bits.append(1)
+        elif level <= 0.3 * vdd:
+            bits.append(0)
+        else:
+            return None
+    found = sum(bit << number for number, bit in enumerate(bits))
+    return found if found in (previous, word) else None
+
+
+def clamp_release(time, clamp, vdd, release, first_access):
+    """The second counted rising edge after a release (the edge before the
+    first access) to CLAMP falling through VDD/2. A clamp still set at the
+    first access's edge counts up to that edge."""
+    counted = edge_time(first_access - 1)
+    falls = sequence.crossing(time, clamp, vdd / 2, release, edge_time(first_access), rising=False)
+    return (edge_time(first_access) if falls is None else falls) - counted
+
+
 def figures(plot, vdd):
     cycles, _, _, releases = plan()
     time = sequence.vector(plot, "time")
     outputs = [sequence.vector(plot, f"q{bit}") for bit in range(BITS)]
     sleep = sequence.vector(plot, "sleep")
+    vddh = sequence.vector(plot, "xdut.vddh")
+    clamp = sequence.vector(plot, "xdut.xcontrol.clamp")
     current = sequence.supply_current(plot)
     if time[-1] < edge_time(len(cycles)):
         raise RawError(f"the run ends at {time[-1]:.3e}, before the last edge")
@@ -154,29 +193,47 @@ def figures(plot, vdd):
     faults = order.faults(time, wordlines, cpls, gate, vdd, cycles)
 
     errors = [("read", index, bit) for index, bit in sequence.read_errors(time, outputs, vdd, cycles)]
-    wakes, previous = [], Q_PRESET
-    for release, first_read in releases:
-        errors += [("held", first_read, bit)
+    wakes, first_levels, clamps = [], [], []
+    previous, reads = Q_PRESET, iter(releases[1:] + [(None, len(cycles))])
+    for release, first in releases:
+        errors += [("held", first, bit)
                    for bit in held_errors(time, outputs, vdd, release - 0.5e-9, previous)]
-        word = cycles[first_read].data
-        wakes.append(wake_time(time, sleep, outputs, vdd, release, first_read, previous, word))
-        last = first_read
-        while cycles[last + 1].kind == "read":
-            last += 1
-        previous = cycles[last].data
+        word = cycles[first].data
+        wakes.append(wake_time(time, sleep, outputs, vdd, release, first, previous, word))
+        first_levels.append(sequence.value_at(time, vddh, edge_time(first)))
+        clamps.append(clamp_release(time, clamp, vdd, release, first))
+        _, stop = next(reads)
+        for index in range(first, stop):
+            cycle = cycles[index]
+            if cycle.kind == "read":
+                previous = cycle.data
+            elif cycle.kind == "race":
+                outcome = race_outcome(time, outputs, vdd, index, previous, WORDS[cycle.address])
+                if outcome is None:
+                    errors.append(("race", index, None))
+                else:
+                    previous = outcome
     return {
         "wake_ns": max(wakes) * 1e9,
         "errors": len(errors),
-        "standby_ua": standby_ua(time, current, releases[-1][0]),
+        "standby_ua": standby_ua(time, current, releases[STANDBY_SLEEP][0]),
         "order_faults": len(faults),
+        "vddh_first_access_min_v": min(first_levels),
+        "clamp_release_max_ns": max(clamps) * 1e9,
     }, errors, faults
+
+
+def describe(kind, index, bit):
+    if kind == "race":
+        return f"race at cycle {index}: Q is neither the earlier word nor the word read"
+    return f"{kind} at cycle {index} bit {bit}"
 
 
 def main(arguments):
     if arguments[:1] == ["stimulus"]:
         sys.stdout.write(stimulus())
         return 0
-    return sequence.report("wake", figures, "{} at cycle {} bit {}".format)
+    return sequence.report("wake", figures, describe)
 
 
 if __name__ == "__main__":

@@ -52,6 +52,18 @@ class Ordering(unittest.TestCase):
             self.assertIn((index, f"WL9 above VDD/2 in a cycle of row {RUN[index].address}"), found)
             self.assertEqual(len(found), 2)
 
+    def test_race_cycle_is_judged_as_a_read(self):
+        # a race cycle may launch: its own WL and CPL may rise, and its CPL
+        # must then stay above its WL
+        run = RUN[:3] + [Cycle("race", 7, 0)] + RUN[4:]
+        time, wordlines, cpls, gate = ideal()
+        self.assertEqual(order.faults(time, wordlines, cpls, gate, VDD, run), [])
+        edge = edge_time(3)
+        cpls[7] = step(time, [edge + 2e-9, edge + 14e-9], [1.25, VDD], VDD)
+        found = order.faults(time, wordlines, cpls, gate, VDD, run)
+        self.assertEqual([index for index, _ in found], [3])
+        self.assertIn("CPL7 50 mV above WL7", found[0][1])
+
     def test_wordline_in_an_idle_cycle(self):
         time, wordlines, cpls, gate = ideal()
         edge = edge_time(4)
