@@ -14,7 +14,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists stimuli test pattern snm wake write cpl pump column clean
+.PHONY: all netlists stimuli test pattern snm wake write cpl pump column crossings clean
 
 all: netlists
 
@@ -55,6 +55,23 @@ test: netlists
 pattern snm wake write cpl pump column: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/sim/$@_$(CORNER)
 	@cat build/sim/$@_$(CORNER)/spec/table.md
+
+# -----------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# -----------------------------------------------------------------------------
+# Each block's shortest bench once at every crossing; four runs at a time, one
+# thread each. A run that fails to simulate is named and fails the target.
+CROSSINGS        := sf_cold fs_hot ff_0v8_hot ss_0v9_cold ss_cold_high_rc
+CROSSING_BENCHES := pump column cpl write snm sa_offset pattern
+CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(b)@$(c)))
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I{} sh -c \
+	  'bench=$${1%@*}; corner=$${1#*@}; \
+	   signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$1 \
+	     > build/crossings/$$1.log 2>&1 || { echo "$$1: run failed, see build/crossings/$$1.log"; exit 1; }' _ {}
+	@for run in $(CROSSING_RUNS); do echo "### $$run"; cat build/crossings/$$run/spec/table.md; done
 
 clean:
 	rm -rf build
