@@ -40,6 +40,7 @@ $(NETLIST)/boost_core.spice: spice/boost_core.spice $(NETLIST)/wl_booster.spice 
 stimuli:
 	$(PYTHON) -m measure.pattern stimulus > benches/pattern_stimulus.sp
 	$(PYTHON) -m measure.wake stimulus > benches/wake_stimulus.sp
+	$(PYTHON) -m measure.cpl stimulus > benches/cpl_stimulus.sp
 
 # -----------------------------------------------------------------------------
 # Tests and sign-off

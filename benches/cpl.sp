@@ -1,398 +1,293 @@
-* cpl.sp  boost core levels and handshakes over two reads and a write
+* cpl.sp  control and boost core over two reads and a write
 * ===========================================================================
 
-*------------------------------------------------------------------------------
-* bench timing
-*------------------------------------------------------------------------------
-* Fixed times, sized from the slowest handshakes at ss_cold with VDDH at
-* 1.3 V plus 0.5 ns for the control. A read of row 0, a read of row 1 and a
-* write of row 0 start 25 ns apart.
-.param vddh    = 1.3
-.param tr      = 100p
-.param tper    = 25n
-.param tcs     = 0.3n
-.param tcpl    = 5.5n
-.param tsense  = 4n
-.param twlr    = 2n
-.param tcplr   = 0.5n
-.param tdesel  = 3.3n
-.param twpulse = 8n
-.param tend    = 76n
+.include spice/array.spice
+.include spice/column.spice
+.include benches/cpl_stimulus.sp
 
-* read of row 0
-.param ta0  = 1n
-.param tc0  = {ta0 + tcs}
-.param tw0  = {tc0 + tcpl}
-.param twf0 = {tw0 + tsense}
-.param tef0 = {twf0 + twlr}
-.param tcf0 = {tef0 + tcplr}
-.param tsf0 = {tcf0 + tdesel}
+* ---------------------------------------------------------------------------
+* supplies and input drive
+* ---------------------------------------------------------------------------
+* VDDH comes from bench sources at 1.2 V, the least that the pump must hold
+* at a clock edge, where the control is slowest and its spacing tightest.
+* The core has a source of its own, so that its charge can be read alone.
+.param vddh = 1.2
+.csparam vhc = {vddh}
 
-* read of row 1
-.param ta1  = {ta0 + tper}
-.param tc1  = {ta1 + tcs}
-.param tw1  = {tc1 + tcpl}
-.param twf1 = {tw1 + tsense}
-.param tef1 = {twf1 + twlr}
-.param tcf1 = {tef1 + tcplr}
-.param tsf1 = {tcf1 + tdesel}
+vsupply    vdd       0 {vdd}
+vhigh      vddh      0 {vddh}
+vhigh_core vddh_core 0 {vddh}
 
-* write of row 0
-.param ta2  = {ta1 + tper}
-.param tw2  = {ta2 + tcs}
-.param twf2 = {tw2 + twpulse}
-.param tef2 = {twf2 + twlr}
-.param tsf2 = {tef2 + tcplr}
+rclk    clk_drive   clk   500
+rce     ce_drive    ce    500
+rwe     we_drive    we    500
+rsleep  sleep_drive sleep 500
+ra0     a0_drive    a0    500
+ra1     a1_drive    a1    500
+ra2     a2_drive    a2    500
+ra3     a3_drive    a3    500
+rd0     d0_drive    d0    500
+rd1     d1_drive    d1    500
+rd2     d2_drive    d2    500
+rd3     d3_drive    d3    500
+rd4     d4_drive    d4    500
+rd5     d5_drive    d5    500
+rd6     d6_drive    d6    500
+rd7     d7_drive    d7    500
+rd8     d8_drive    d8    500
+rd9     d9_drive    d9    500
+rd10    d10_drive   d10   500
+rd11    d11_drive   d11   500
+rd12    d12_drive   d12   500
+rd13    d13_drive   d13   500
+rd14    d14_drive   d14   500
+rd15    d15_drive   d15   500
 
-.csparam vddc = {vdd}
-.csparam vhc  = {vddh}
-.csparam tc0c = {tc0}
-.csparam tw0c = {tw0}
-.csparam twf0c = {twf0}
-.csparam tef0c = {tef0}
-.csparam tcf0c = {tcf0}
-.csparam tsf0c = {tsf0}
-.csparam tc1c = {tc1}
-.csparam tw1c = {tw1}
-.csparam twf1c = {twf1}
-.csparam tef1c = {tef1}
-.csparam tcf1c = {tcf1}
-.csparam tsf1c = {tsf1}
-.csparam tw2c = {tw2}
-.csparam twf2c = {twf2}
-.csparam tef2c = {tef2}
-.csparam tsf2c = {tsf2}
-.csparam tendc = {tend}
+* ---------------------------------------------------------------------------
+* control and decoder
+* ---------------------------------------------------------------------------
+* The pump is left out, so WAKE and PREH drive nothing.
+xcontrol clk ce we sleep cplrdy wlup rbl selr le dec_en cplsel wlen kcpl kwl
++ wden sae pre wake preh vddh vdd 0 timing_control
 
-*------------------------------------------------------------------------------
-* supplies
-*------------------------------------------------------------------------------
-vvdd  vdd  0 {vdd}
-vvddh vddh 0 {vddh}
+xdecoder a0 a1 a2 a3 le dec_en
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ selr vddh vdd 0 row_decoder
 
-*------------------------------------------------------------------------------
-* VDDH-level inputs, 500 ohm sources and 10 fF of wire
-*------------------------------------------------------------------------------
-vsel0   sel0_s   0 pwl(0 0 {ta0} 0 {ta0+tr} {vddh} {tsf0} {vddh} {tsf0+tr} 0
-+                        {ta2} 0 {ta2+tr} {vddh} {tsf2} {vddh} {tsf2+tr} 0)
-vsel1   sel1_s   0 pwl(0 0 {ta1} 0 {ta1+tr} {vddh} {tsf1} {vddh} {tsf1+tr} 0)
-vcplsel cplsel_s 0 pwl(0 0 {tc0} 0 {tc0+tr} {vddh} {tsf0} {vddh} {tsf0+tr} 0
-+                        {tc1} 0 {tc1+tr} {vddh} {tsf1} {vddh} {tsf1+tr} 0)
-vkcpl   kcpl_s   0 pwl(0 0 {tc0} 0 {tc0+tr} {vddh} {tcf0} {vddh} {tcf0+tr} 0
-+                        {tc1} 0 {tc1+tr} {vddh} {tcf1} {vddh} {tcf1+tr} 0)
-vwlen   wlen_s   0 pwl(0 0 {tw0} 0 {tw0+tr} {vddh} {tef0} {vddh} {tef0+tr} 0
-+                        {tw1} 0 {tw1+tr} {vddh} {tef1} {vddh} {tef1+tr} 0
-+                        {tw2} 0 {tw2+tr} {vddh} {tef2} {vddh} {tef2+tr} 0)
-vkwl    kwl_s    0 pwl(0 0 {tw0} 0 {tw0+tr} {vddh} {twf0} {vddh} {twf0+tr} 0
-+                        {tw1} 0 {tw1+tr} {vddh} {twf1} {vddh} {twf1+tr} 0
-+                        {tw2} 0 {tw2+tr} {vddh} {twf2} {vddh} {twf2+tr} 0)
+* Start from a sleep, as the macro does: the clamp latch is set, and the
+* first release comes at the end of the opening SLEEP pulse.
+.ic v(xcontrol.xwake.clampn)={vdd}
 
-rsel0   sel0_s   sel0   500
-rsel1   sel1_s   sel1   500
-rcplsel cplsel_s cplsel 500
-rkcpl   kcpl_s   kcpl   500
-rwlen   wlen_s   wlen   500
-rkwl    kwl_s    kwl    500
+* ---------------------------------------------------------------------------
+* boost core and the switches of rows 1 to 15
+* ---------------------------------------------------------------------------
+xcore kwl kcpl sel0 cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vddh_core vdd 0 boost_core
 
-cwire_sel0   sel0   0 10f
-cwire_sel1   sel1   0 10f
+xswitch1  sel1  cplsel wlen vppwl vppcpl wl1  cpl1  vdd 0 row_switch
+xswitch2  sel2  cplsel wlen vppwl vppcpl wl2  cpl2  vdd 0 row_switch
+xswitch3  sel3  cplsel wlen vppwl vppcpl wl3  cpl3  vdd 0 row_switch
+xswitch4  sel4  cplsel wlen vppwl vppcpl wl4  cpl4  vdd 0 row_switch
+xswitch5  sel5  cplsel wlen vppwl vppcpl wl5  cpl5  vdd 0 row_switch
+xswitch6  sel6  cplsel wlen vppwl vppcpl wl6  cpl6  vdd 0 row_switch
+xswitch7  sel7  cplsel wlen vppwl vppcpl wl7  cpl7  vdd 0 row_switch
+xswitch8  sel8  cplsel wlen vppwl vppcpl wl8  cpl8  vdd 0 row_switch
+xswitch9  sel9  cplsel wlen vppwl vppcpl wl9  cpl9  vdd 0 row_switch
+xswitch10 sel10 cplsel wlen vppwl vppcpl wl10 cpl10 vdd 0 row_switch
+xswitch11 sel11 cplsel wlen vppwl vppcpl wl11 cpl11 vdd 0 row_switch
+xswitch12 sel12 cplsel wlen vppwl vppcpl wl12 cpl12 vdd 0 row_switch
+xswitch13 sel13 cplsel wlen vppwl vppcpl wl13 cpl13 vdd 0 row_switch
+xswitch14 sel14 cplsel wlen vppwl vppcpl wl14 cpl14 vdd 0 row_switch
+xswitch15 sel15 cplsel wlen vppwl vppcpl wl15 cpl15 vdd 0 row_switch
+
+* ---------------------------------------------------------------------------
+* rows 0 and 15 with their replica cells, replica cells of the other rows
+* ---------------------------------------------------------------------------
+xrow0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ rbl wl0 cpl0 0 array_row
+xrow15 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
++ blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
++ rbl wl15 cpl15 0 array_row
+xreplica1_0 rbl wl1 cpl1 0 replica_cell
+xreplica1_1 rbl wl1 cpl1 0 replica_cell
+xreplica2_0 rbl wl2 cpl2 0 replica_cell
+xreplica2_1 rbl wl2 cpl2 0 replica_cell
+xreplica3_0 rbl wl3 cpl3 0 replica_cell
+xreplica3_1 rbl wl3 cpl3 0 replica_cell
+xreplica4_0 rbl wl4 cpl4 0 replica_cell
+xreplica4_1 rbl wl4 cpl4 0 replica_cell
+xreplica5_0 rbl wl5 cpl5 0 replica_cell
+xreplica5_1 rbl wl5 cpl5 0 replica_cell
+xreplica6_0 rbl wl6 cpl6 0 replica_cell
+xreplica6_1 rbl wl6 cpl6 0 replica_cell
+xreplica7_0 rbl wl7 cpl7 0 replica_cell
+xreplica7_1 rbl wl7 cpl7 0 replica_cell
+xreplica8_0 rbl wl8 cpl8 0 replica_cell
+xreplica8_1 rbl wl8 cpl8 0 replica_cell
+xreplica9_0 rbl wl9 cpl9 0 replica_cell
+xreplica9_1 rbl wl9 cpl9 0 replica_cell
+xreplica10_0 rbl wl10 cpl10 0 replica_cell
+xreplica10_1 rbl wl10 cpl10 0 replica_cell
+xreplica11_0 rbl wl11 cpl11 0 replica_cell
+xreplica11_1 rbl wl11 cpl11 0 replica_cell
+xreplica12_0 rbl wl12 cpl12 0 replica_cell
+xreplica12_1 rbl wl12 cpl12 0 replica_cell
+xreplica13_0 rbl wl13 cpl13 0 replica_cell
+xreplica13_1 rbl wl13 cpl13 0 replica_cell
+xreplica14_0 rbl wl14 cpl14 0 replica_cell
+xreplica14_1 rbl wl14 cpl14 0 replica_cell
+
+* wire of the rows without cells
+cwire_wl1   wl1   0 9f
+cwire_cpl1  cpl1   0 17f
+cwire_wl2   wl2   0 9f
+cwire_cpl2  cpl2   0 17f
+cwire_wl3   wl3   0 9f
+cwire_cpl3  cpl3   0 17f
+cwire_wl4   wl4   0 9f
+cwire_cpl4  cpl4   0 17f
+cwire_wl5   wl5   0 9f
+cwire_cpl5  cpl5   0 17f
+cwire_wl6   wl6   0 9f
+cwire_cpl6  cpl6   0 17f
+cwire_wl7   wl7   0 9f
+cwire_cpl7  cpl7   0 17f
+cwire_wl8   wl8   0 9f
+cwire_cpl8  cpl8   0 17f
+cwire_wl9   wl9   0 9f
+cwire_cpl9  cpl9   0 17f
+cwire_wl10  wl10  0 9f
+cwire_cpl10 cpl10  0 17f
+cwire_wl11  wl11  0 9f
+cwire_cpl11 cpl11  0 17f
+cwire_wl12  wl12  0 9f
+cwire_cpl12 cpl12  0 17f
+cwire_wl13  wl13  0 9f
+cwire_cpl13 cpl13  0 17f
+cwire_wl14  wl14  0 9f
+cwire_cpl14 cpl14  0 17f
+
+* ---------------------------------------------------------------------------
+* columns, bitlines and outputs
+* ---------------------------------------------------------------------------
+xcolumn0  pre le d0  wden sae bl0  blb0  q0  vddh vdd 0 column
+xcolumn1  pre le d1  wden sae bl1  blb1  q1  vddh vdd 0 column
+xcolumn2  pre le d2  wden sae bl2  blb2  q2  vddh vdd 0 column
+xcolumn3  pre le d3  wden sae bl3  blb3  q3  vddh vdd 0 column
+xcolumn4  pre le d4  wden sae bl4  blb4  q4  vddh vdd 0 column
+xcolumn5  pre le d5  wden sae bl5  blb5  q5  vddh vdd 0 column
+xcolumn6  pre le d6  wden sae bl6  blb6  q6  vddh vdd 0 column
+xcolumn7  pre le d7  wden sae bl7  blb7  q7  vddh vdd 0 column
+xcolumn8  pre le d8  wden sae bl8  blb8  q8  vddh vdd 0 column
+xcolumn9  pre le d9  wden sae bl9  blb9  q9  vddh vdd 0 column
+xcolumn10 pre le d10 wden sae bl10 blb10 q10 vddh vdd 0 column
+xcolumn11 pre le d11 wden sae bl11 blb11 q11 vddh vdd 0 column
+xcolumn12 pre le d12 wden sae bl12 blb12 q12 vddh vdd 0 column
+xcolumn13 pre le d13 wden sae bl13 blb13 q13 vddh vdd 0 column
+xcolumn14 pre le d14 wden sae bl14 blb14 q14 vddh vdd 0 column
+xcolumn15 pre le d15 wden sae bl15 blb15 q15 vddh vdd 0 column
+
+* bitline wire, and the drains of the 14 rows left out (3 fF)
+cwire_bl0   bl0   0 16f
+cwire_blb0  blb0   0 16f
+cwire_bl1   bl1   0 16f
+cwire_blb1  blb1   0 16f
+cwire_bl2   bl2   0 16f
+cwire_blb2  blb2   0 16f
+cwire_bl3   bl3   0 16f
+cwire_blb3  blb3   0 16f
+cwire_bl4   bl4   0 16f
+cwire_blb4  blb4   0 16f
+cwire_bl5   bl5   0 16f
+cwire_blb5  blb5   0 16f
+cwire_bl6   bl6   0 16f
+cwire_blb6  blb6   0 16f
+cwire_bl7   bl7   0 16f
+cwire_blb7  blb7   0 16f
+cwire_bl8   bl8   0 16f
+cwire_blb8  blb8   0 16f
+cwire_bl9   bl9   0 16f
+cwire_blb9  blb9   0 16f
+cwire_bl10  bl10  0 16f
+cwire_blb10 blb10  0 16f
+cwire_bl11  bl11  0 16f
+cwire_blb11 blb11  0 16f
+cwire_bl12  bl12  0 16f
+cwire_blb12 blb12  0 16f
+cwire_bl13  bl13  0 16f
+cwire_blb13 blb13  0 16f
+cwire_bl14  bl14  0 16f
+cwire_blb14 blb14  0 16f
+cwire_bl15  bl15  0 16f
+cwire_blb15 blb15  0 16f
+cwire_rbl   rbl    0 13f
+
+cq0  q0   0 10f
+cq1  q1   0 10f
+cq2  q2   0 10f
+cq3  q3   0 10f
+cq4  q4   0 10f
+cq5  q5   0 10f
+cq6  q6   0 10f
+cq7  q7   0 10f
+cq8  q8   0 10f
+cq9  q9   0 10f
+cq10 q10  0 10f
+cq11 q11  0 10f
+cq12 q12  0 10f
+cq13 q13  0 10f
+cq14 q14  0 10f
+cq15 q15  0 10f
+
+* ---------------------------------------------------------------------------
+* control nets' wire, as in the macro
+* ---------------------------------------------------------------------------
+cwire_le     le     0 20f
+cwire_dec_en dec_en 0 10f
 cwire_cplsel cplsel 0 10f
-cwire_kcpl   kcpl   0 10f
 cwire_wlen   wlen   0 10f
+cwire_kcpl   kcpl   0 10f
 cwire_kwl    kwl    0 10f
-
-*------------------------------------------------------------------------------
-* core and the other 15 row switches
-*------------------------------------------------------------------------------
-xcore kwl kcpl sel0 cplsel wlen wlup cplrdy vppwl vppcpl wl0 cpl0 vddh vdd 0
-+ boost_core
-* VPPWL and VPPCPL rails across the 16 row switches, estimated
+cwire_wden   wden   0 10f
+cwire_sae    sae    0 10f
+cwire_pre    pre    0 10f
+cwire_cplrdy cplrdy 0 10f
+cwire_wlup   wlup   0 10f
 cwire_vppwl  vppwl  0 37f
 cwire_vppcpl vppcpl 0 60f
+cwire_sel0   sel0   0 10f
+cwire_sel1   sel1   0 10f
+cwire_sel2   sel2   0 10f
+cwire_sel3   sel3   0 10f
+cwire_sel4   sel4   0 10f
+cwire_sel5   sel5   0 10f
+cwire_sel6   sel6   0 10f
+cwire_sel7   sel7   0 10f
+cwire_sel8   sel8   0 10f
+cwire_sel9   sel9   0 10f
+cwire_sel10  sel10  0 10f
+cwire_sel11  sel11  0 10f
+cwire_sel12  sel12  0 10f
+cwire_sel13  sel13  0 10f
+cwire_sel14  sel14  0 10f
+cwire_sel15  sel15  0 10f
 
-xrow1  sel1 cplsel wlen vppwl vppcpl wl1  cpl1  vdd 0 row_switch
-xrow2  0    cplsel wlen vppwl vppcpl wl2  cpl2  vdd 0 row_switch
-xrow3  0    cplsel wlen vppwl vppcpl wl3  cpl3  vdd 0 row_switch
-xrow4  0    cplsel wlen vppwl vppcpl wl4  cpl4  vdd 0 row_switch
-xrow5  0    cplsel wlen vppwl vppcpl wl5  cpl5  vdd 0 row_switch
-xrow6  0    cplsel wlen vppwl vppcpl wl6  cpl6  vdd 0 row_switch
-xrow7  0    cplsel wlen vppwl vppcpl wl7  cpl7  vdd 0 row_switch
-xrow8  0    cplsel wlen vppwl vppcpl wl8  cpl8  vdd 0 row_switch
-xrow9  0    cplsel wlen vppwl vppcpl wl9  cpl9  vdd 0 row_switch
-xrow10 0    cplsel wlen vppwl vppcpl wl10 cpl10 vdd 0 row_switch
-xrow11 0    cplsel wlen vppwl vppcpl wl11 cpl11 vdd 0 row_switch
-xrow12 0    cplsel wlen vppwl vppcpl wl12 cpl12 vdd 0 row_switch
-xrow13 0    cplsel wlen vppwl vppcpl wl13 cpl13 vdd 0 row_switch
-xrow14 0    cplsel wlen vppwl vppcpl wl14 cpl14 vdd 0 row_switch
-xrow15 0    cplsel wlen vppwl vppcpl wl15 cpl15 vdd 0 row_switch
+* Row 0 holds 0xAAAA and row 15 holds 0x5555.
+.ic v(xrow0.xcell0.q)=0 v(xrow0.xcell1.q)={vdd} v(xrow0.xcell2.q)=0 v(xrow0.xcell3.q)={vdd}
+.ic v(xrow0.xcell4.q)=0 v(xrow0.xcell5.q)={vdd} v(xrow0.xcell6.q)=0 v(xrow0.xcell7.q)={vdd}
+.ic v(xrow0.xcell8.q)=0 v(xrow0.xcell9.q)={vdd} v(xrow0.xcell10.q)=0 v(xrow0.xcell11.q)={vdd}
+.ic v(xrow0.xcell12.q)=0 v(xrow0.xcell13.q)={vdd} v(xrow0.xcell14.q)=0 v(xrow0.xcell15.q)={vdd}
+.ic v(xrow15.xcell0.q)={vdd} v(xrow15.xcell1.q)=0 v(xrow15.xcell2.q)={vdd} v(xrow15.xcell3.q)=0
+.ic v(xrow15.xcell4.q)={vdd} v(xrow15.xcell5.q)=0 v(xrow15.xcell6.q)={vdd} v(xrow15.xcell7.q)=0
+.ic v(xrow15.xcell8.q)={vdd} v(xrow15.xcell9.q)=0 v(xrow15.xcell10.q)={vdd} v(xrow15.xcell11.q)=0
+.ic v(xrow15.xcell12.q)={vdd} v(xrow15.xcell13.q)=0 v(xrow15.xcell14.q)={vdd} v(xrow15.xcell15.q)=0
 
-*------------------------------------------------------------------------------
-* rows 0 and 1, cells and wires
-*------------------------------------------------------------------------------
-cwire_wl0   wl0   0 9f
-cwire_cpl0  cpl0  0 17f
-cwire_wl1   wl1   0 9f
-cwire_cpl1  cpl1  0 17f
+.save v(clk) v(kwl) v(kcpl) v(wlen) v(wlup) v(cplrdy) v(vppwl) v(vppcpl) v(vddh)
+.save v(xcore.xcpl.n1) v(xcore.xcpl.pg1) v(xcore.xcpl.pg2) v(xcore.xcpl.gc)
+.save v(xcore.xcpl.gcb) v(xcore.xwl.pg) v(xcolumn0.xprecharge.pb) v(sae) v(rbl)
+.save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
+.save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+.save v(cpl0) v(cpl1) v(cpl2) v(cpl3) v(cpl4) v(cpl5) v(cpl6) v(cpl7)
+.save v(cpl8) v(cpl9) v(cpl10) v(cpl11) v(cpl12) v(cpl13) v(cpl14) v(cpl15)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(xrow0.xcell0.q) v(xrow0.xcell1.q) v(xrow0.xcell2.q) v(xrow0.xcell3.q) v(xrow0.xcell4.q) v(xrow0.xcell5.q) v(xrow0.xcell6.q) v(xrow0.xcell7.q)
+.save v(xrow0.xcell8.q) v(xrow0.xcell9.q) v(xrow0.xcell10.q) v(xrow0.xcell11.q) v(xrow0.xcell12.q) v(xrow0.xcell13.q) v(xrow0.xcell14.q) v(xrow0.xcell15.q)
+.save i(vhigh_core)
 
-xcell0_0  bl0  blb0  wl0 cpl0 0 bitcell
-xcell0_1  bl1  blb1  wl0 cpl0 0 bitcell
-xcell0_2  bl2  blb2  wl0 cpl0 0 bitcell
-xcell0_3  bl3  blb3  wl0 cpl0 0 bitcell
-xcell0_4  bl4  blb4  wl0 cpl0 0 bitcell
-xcell0_5  bl5  blb5  wl0 cpl0 0 bitcell
-xcell0_6  bl6  blb6  wl0 cpl0 0 bitcell
-xcell0_7  bl7  blb7  wl0 cpl0 0 bitcell
-xcell0_8  bl8  blb8  wl0 cpl0 0 bitcell
-xcell0_9  bl9  blb9  wl0 cpl0 0 bitcell
-xcell0_10 bl10 blb10 wl0 cpl0 0 bitcell
-xcell0_11 bl11 blb11 wl0 cpl0 0 bitcell
-xcell0_12 bl12 blb12 wl0 cpl0 0 bitcell
-xcell0_13 bl13 blb13 wl0 cpl0 0 bitcell
-xcell0_14 bl14 blb14 wl0 cpl0 0 bitcell
-xcell0_15 bl15 blb15 wl0 cpl0 0 bitcell
+* KLU, as in the whole-macro decks. Source stepping lost this deck's
+* operating point at tt, so gmin stepping comes first.
+.options klu gminsteps=1
 
-xcell1_0  bl0  blb0  wl1 cpl1 0 bitcell
-xcell1_1  bl1  blb1  wl1 cpl1 0 bitcell
-xcell1_2  bl2  blb2  wl1 cpl1 0 bitcell
-xcell1_3  bl3  blb3  wl1 cpl1 0 bitcell
-xcell1_4  bl4  blb4  wl1 cpl1 0 bitcell
-xcell1_5  bl5  blb5  wl1 cpl1 0 bitcell
-xcell1_6  bl6  blb6  wl1 cpl1 0 bitcell
-xcell1_7  bl7  blb7  wl1 cpl1 0 bitcell
-xcell1_8  bl8  blb8  wl1 cpl1 0 bitcell
-xcell1_9  bl9  blb9  wl1 cpl1 0 bitcell
-xcell1_10 bl10 blb10 wl1 cpl1 0 bitcell
-xcell1_11 bl11 blb11 wl1 cpl1 0 bitcell
-xcell1_12 bl12 blb12 wl1 cpl1 0 bitcell
-xcell1_13 bl13 blb13 wl1 cpl1 0 bitcell
-xcell1_14 bl14 blb14 wl1 cpl1 0 bitcell
-xcell1_15 bl15 blb15 wl1 cpl1 0 bitcell
-
-* bitline precharge
-rbl0  bl0  vdd 1k
-rblb0 blb0 vdd 1k
-rbl1  bl1  vdd 1k
-rblb1 blb1 vdd 1k
-rbl2  bl2  vdd 1k
-rblb2 blb2 vdd 1k
-rbl3  bl3  vdd 1k
-rblb3 blb3 vdd 1k
-rbl4  bl4  vdd 1k
-rblb4 blb4 vdd 1k
-rbl5  bl5  vdd 1k
-rblb5 blb5 vdd 1k
-rbl6  bl6  vdd 1k
-rblb6 blb6 vdd 1k
-rbl7  bl7  vdd 1k
-rblb7 blb7 vdd 1k
-rbl8  bl8  vdd 1k
-rblb8 blb8 vdd 1k
-rbl9  bl9  vdd 1k
-rblb9 blb9 vdd 1k
-rbl10 bl10 vdd 1k
-rblb10 blb10 vdd 1k
-rbl11 bl11 vdd 1k
-rblb11 blb11 vdd 1k
-rbl12 bl12 vdd 1k
-rblb12 blb12 vdd 1k
-rbl13 bl13 vdd 1k
-rblb13 blb13 vdd 1k
-rbl14 bl14 vdd 1k
-rblb14 blb14 vdd 1k
-rbl15 bl15 vdd 1k
-rblb15 blb15 vdd 1k
-
-* Rows 0 and 1 hold opposite patterns, so each row holds both states.
-.ic v(xcell0_0.q)=0  v(xcell0_1.q)={vdd}  v(xcell0_2.q)=0  v(xcell0_3.q)={vdd}
-.ic v(xcell0_4.q)=0  v(xcell0_5.q)={vdd}  v(xcell0_6.q)=0  v(xcell0_7.q)={vdd}
-.ic v(xcell0_8.q)=0  v(xcell0_9.q)={vdd}  v(xcell0_10.q)=0 v(xcell0_11.q)={vdd}
-.ic v(xcell0_12.q)=0 v(xcell0_13.q)={vdd} v(xcell0_14.q)=0 v(xcell0_15.q)={vdd}
-.ic v(xcell1_0.q)={vdd}  v(xcell1_1.q)=0  v(xcell1_2.q)={vdd}  v(xcell1_3.q)=0
-.ic v(xcell1_4.q)={vdd}  v(xcell1_5.q)=0  v(xcell1_6.q)={vdd}  v(xcell1_7.q)=0
-.ic v(xcell1_8.q)={vdd}  v(xcell1_9.q)=0  v(xcell1_10.q)={vdd} v(xcell1_11.q)=0
-.ic v(xcell1_12.q)={vdd} v(xcell1_13.q)=0 v(xcell1_14.q)={vdd} v(xcell1_15.q)=0
-
-*------------------------------------------------------------------------------
-* other rows' wires
-*------------------------------------------------------------------------------
-cwire_wl2   wl2   0 9f
-cwire_wl3   wl3   0 9f
-cwire_wl4   wl4   0 9f
-cwire_wl5   wl5   0 9f
-cwire_wl6   wl6   0 9f
-cwire_wl7   wl7   0 9f
-cwire_wl8   wl8   0 9f
-cwire_wl9   wl9   0 9f
-cwire_wl10  wl10  0 9f
-cwire_wl11  wl11  0 9f
-cwire_wl12  wl12  0 9f
-cwire_wl13  wl13  0 9f
-cwire_wl14  wl14  0 9f
-cwire_wl15  wl15  0 9f
-cwire_cpl2  cpl2  0 17f
-cwire_cpl3  cpl3  0 17f
-cwire_cpl4  cpl4  0 17f
-cwire_cpl5  cpl5  0 17f
-cwire_cpl6  cpl6  0 17f
-cwire_cpl7  cpl7  0 17f
-cwire_cpl8  cpl8  0 17f
-cwire_cpl9  cpl9  0 17f
-cwire_cpl10 cpl10 0 17f
-cwire_cpl11 cpl11 0 17f
-cwire_cpl12 cpl12 0 17f
-cwire_cpl13 cpl13 0 17f
-cwire_cpl14 cpl14 0 17f
-cwire_cpl15 cpl15 0 17f
-
-*------------------------------------------------------------------------------
-* handshake loads, a level-shifter input and 10 fF of wire each
-*------------------------------------------------------------------------------
-cload_wlup   wlup   0 3f
-cload_cplrdy cplrdy 0 3f
-cwire_wlup   wlup   0 10f
-cwire_cplrdy cplrdy 0 10f
-
-.save v(kcpl) v(kwl) v(wlup) v(cplrdy) v(wl0) v(wl1) v(cpl0) v(cpl1)
-+ v(vppwl) v(vppcpl) v(xcore.xcpl.n1) v(xcore.xcpl.pg1) v(xcore.xcpl.pg2)
-+ v(xcore.xcpl.gc) v(xcore.xcpl.gcb) v(xcore.xwl.pg) i(vvddh)
-
-*------------------------------------------------------------------------------
-* run and figures
-*------------------------------------------------------------------------------
 .control
-tran 20p $&tendc 0 20p
-let vd = vddc
-let vh = vhc
-let n1 = v(xcore.xcpl.n1)
-let late = 1
-
-* time of the first sample at or past each edge, one second if none
-let kc0 = vecmin(time + (1 - (time ge tc0c) * (v(kcpl) ge vh/2)) * late)
-let kc1 = vecmin(time + (1 - (time ge tc1c) * (v(kcpl) ge vh/2)) * late)
-let kcf0 = vecmin(time + (1 - (time ge tcf0c) * (v(kcpl) lt vh/2)) * late)
-let kcf1 = vecmin(time + (1 - (time ge tcf1c) * (v(kcpl) lt vh/2)) * late)
-let kw0 = vecmin(time + (1 - (time ge tw0c) * (v(kwl) ge vh/2)) * late)
-let kw1 = vecmin(time + (1 - (time ge tw1c) * (v(kwl) ge vh/2)) * late)
-let kw2 = vecmin(time + (1 - (time ge tw2c) * (v(kwl) ge vh/2)) * late)
-let kwf0 = vecmin(time + (1 - (time ge twf0c) * (v(kwl) lt vh/2)) * late)
-let kwf1 = vecmin(time + (1 - (time ge twf1c) * (v(kwl) lt vh/2)) * late)
-let kwf2 = vecmin(time + (1 - (time ge twf2c) * (v(kwl) lt vh/2)) * late)
-
-* CPLRDY must be low before it counts as rising, so a stale ready fails
-let rl0 = vecmin(time + (1 - (v(cplrdy) lt vd/2)) * late)
-let rr0 = vecmin(time + (1 - (time ge kc0) * (time ge rl0) * (v(cplrdy) ge vd/2)) * late)
-let rf0 = vecmin(time + (1 - (time ge kcf0) * (time ge rr0) * (v(cplrdy) lt vd/2)) * late)
-let rl1 = vecmin(time + (1 - (time ge rf0) * (v(cplrdy) lt vd/2)) * late)
-let rr1 = vecmin(time + (1 - (time ge kc1) * (time ge rl1) * (v(cplrdy) ge vd/2)) * late)
-let rf1 = vecmin(time + (1 - (time ge kcf1) * (time ge rr1) * (v(cplrdy) lt vd/2)) * late)
-let bc0 = rr0 - kc0
-let bc1 = rr1 - kc1
-let boost_cpl_ns = 1e9 * (bc0 + bc1 + abs(bc0 - bc1)) / 2
-let cr0 = rf0 - kcf0
-let cr1 = rf1 - kcf1
-let cpl_restore_ns = 1e9 * (cr0 + cr1 + abs(cr0 - cr1)) / 2
-
-* WLUP rises in each access before its fall counts
-let ur0 = vecmin(time + (1 - (time ge kw0) * (v(wlup) ge vd/2)) * late)
-let uf0 = vecmin(time + (1 - (time ge kwf0) * (time ge ur0) * (v(wlup) lt vd/2)) * late)
-let ur1 = vecmin(time + (1 - (time ge kw1) * (v(wlup) ge vd/2)) * late)
-let uf1 = vecmin(time + (1 - (time ge kwf1) * (time ge ur1) * (v(wlup) lt vd/2)) * late)
-let ur2 = vecmin(time + (1 - (time ge kw2) * (v(wlup) ge vd/2)) * late)
-let uf2 = vecmin(time + (1 - (time ge kwf2) * (time ge ur2) * (v(wlup) lt vd/2)) * late)
-let wr0 = uf0 - kwf0
-let wr1 = uf1 - kwf1
-let wr2 = uf2 - kwf2
-let wr01 = (wr0 + wr1 + abs(wr0 - wr1)) / 2
-let wl_restore_ns = 1e9 * (wr01 + wr2 + abs(wr01 - wr2)) / 2
-
-* WL at 90% of its own peak in each access
-let win0 = (time ge tw0c) * (time le tef0c)
-let win1 = (time ge tw1c) * (time le tef1c)
-let win2 = (time ge tw2c) * (time le tef2c)
-let wp0 = vecmax(v(wl0) * win0)
-let wp1 = vecmax(v(wl1) * win1)
-let wp2 = vecmax(v(wl0) * win2)
-let w90_0 = vecmin(time + (1 - (time ge tw0c) * (v(wl0) ge 0.9 * wp0)) * late) - kw0
-let w90_1 = vecmin(time + (1 - (time ge tw1c) * (v(wl1) ge 0.9 * wp1)) * late) - kw1
-let w90_2 = vecmin(time + (1 - (time ge tw2c) * (v(wl0) ge 0.9 * wp2)) * late) - kw2
-let w90_01 = (w90_0 + w90_1 + abs(w90_0 - w90_1)) / 2
-let wl_rise_ns = 1e9 * (w90_01 + w90_2 + abs(w90_01 - w90_2)) / 2
-let wl_peak_v = wp0
-
-* lower of the two read peaks of CPL
-let rd0 = (time ge tc0c) * (time le tsf0c)
-let rd1 = (time ge tc1c) * (time le tsf1c)
-let cp0 = vecmax(v(cpl0) * rd0)
-let cp1 = vecmax(v(cpl1) * rd1)
-let cpl_peak_v = (cp0 + cp1 - abs(cp0 - cp1)) / 2
-
-* CPL over WL while WL is above VDD/2 on each read
-let hi0 = (v(wl0) gt vd/2) * rd0
-let hi1 = (v(wl1) gt vd/2) * rd1
-let m0 = vecmin(v(cpl0) - v(wl0) + (1 - hi0) * 10)
-let m1 = vecmin(v(cpl1) - v(wl1) + (1 - hi1) * 10)
-let cpl_minus_wl_min_v = (m0 + m1 - abs(m0 - m1)) / 2
-
-* boosted nodes from each restore to the next kick
-let kwin = (time ge tw0c) * (time lt twf0c) + (time ge tw1c) * (time lt twf1c)
-let kwin = kwin + (time ge tw2c) * (time lt twf2c) + (time lt twf0c)
-let kcin = (time ge tc0c) * (time lt tcf0c) + (time ge tc1c) * (time lt tcf1c)
-let kcin = kcin + (time lt tcf0c)
-let low_wl = vecmin(v(vppwl) + kwin * 10)
-let low_cpl = vecmin(v(vppcpl) + kcin * 10)
-let low_n1 = vecmin(n1 + kcin * 10)
-let low_two = (low_wl + low_cpl - abs(low_wl - low_cpl)) / 2
-let restore_min_v = (low_two + low_n1 - abs(low_two - low_n1)) / 2
-let restore_droop_mv = 1000 * (vd - restore_min_v)
-
-* highest boosted node and gate tracker over the run
-let hi_a = vecmax(n1)
-let hi_b = vecmax(v(vppcpl))
-let hi_c = vecmax(v(vppwl))
-let hi_d = vecmax(v(cpl0))
-let hi_e = vecmax(v(cpl1))
-let hi_f = vecmax(v(wl0))
-let hi_g = vecmax(v(wl1))
-let hi_h = vecmax(v(xcore.xcpl.pg1))
-let hi_i = vecmax(v(xcore.xcpl.pg2))
-let hi_j = vecmax(v(xcore.xcpl.gc))
-let hi_k = vecmax(v(xcore.xcpl.gcb))
-let hi_l = vecmax(v(xcore.xwl.pg))
-let top = hi_a
-foreach node hi_b hi_c hi_d hi_e hi_f hi_g hi_h hi_i hi_j hi_k hi_l
-  let top = (top + $node + abs(top - $node)) / 2
-end
-let node_max_v = top
-
-* deselect: WL down after WLEN falls, and the idle row during the other access
-let en0 = vecmin(time + (1 - (time ge tef0c) * (v(wl0) lt 0.1)) * late) - tef0c
-let en1 = vecmin(time + (1 - (time ge tef1c) * (v(wl1) lt 0.1)) * late) - tef1c
-let en2 = vecmin(time + (1 - (time ge tef2c) * (v(wl0) lt 0.1)) * late) - tef2c
-let en01 = (en0 + en1 + abs(en0 - en1)) / 2
-let wl_off_ns = 1e9 * (en01 + en2 + abs(en01 - en2)) / 2
-let ow0 = vecmax(v(wl0) * rd1)
-let ow1 = vecmax(v(wl1) * (time ge tw2c) * (time le tsf2c))
-let wl_idle_max_v = (ow0 + ow1 + abs(ow0 - ow1)) / 2
-
-* VDDH charge drawn by the core in each 25 ns access
-meas tran q_vddh_read integ i(vvddh) from=0.5n to=25.5n
-meas tran q_vddh_write integ i(vvddh) from=50.5n to=75.5n
+tran 100p 170n 0 200p
+write cpl.raw
+meas tran q_vddh_read integ i(vhigh_core) from=85n to=110n
+meas tran q_vddh_write integ i(vhigh_core) from=135n to=160n
 let vddh_read_fc = -1e15 * q_vddh_read
 let vddh_write_fc = -1e15 * q_vddh_write
-
-echo "cpl_peak_v = $&cpl_peak_v"
-echo "cpl_minus_wl_min_v = $&cpl_minus_wl_min_v"
-echo "restore_min_v = $&restore_min_v"
-echo "restore_droop_mv = $&restore_droop_mv"
-echo "node_max_v = $&node_max_v"
-echo "wl_peak_v = $&wl_peak_v"
-echo "boost_cpl_ns = $&boost_cpl_ns"
-echo "wl_rise_ns = $&wl_rise_ns"
-echo "wl_restore_ns = $&wl_restore_ns"
-echo "cpl_restore_ns = $&cpl_restore_ns"
-echo "wl_off_ns = $&wl_off_ns"
-echo "wl_idle_max_v = $&wl_idle_max_v"
 echo "vddh_read_fc = $&vddh_read_fc"
 echo "vddh_write_fc = $&vddh_write_fc"
 .endc
+
 .end

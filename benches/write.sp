@@ -11,11 +11,11 @@ vsupply vdd  0 {vdd}
 vhigh   vddh 0 1.3
 
 * Two writes, 1 then 0, each launched at an edge (15 ns and 45 ns) where
-* the data latch closes. D is set up 13 ns before each edge, as the
+* the data latch closes. D is set up 12.5 ns before each edge, as the
 * macro's inputs change at the falling edge before it. WDEN drives the
 * bitlines 0.3 ns after the edge, the WL is enabled and kicked 1 ns later
 * and held 8 ns, the longest WLUP at ss_cold with margin.
-vd      d_drive      0 pwl(0 0 2n 0 2.1n {vdd} 32n {vdd} 32.1n 0)
+vd      d_drive      0 pwl(0 0 2.5n 0 2.6n {vdd} 32.5n {vdd} 32.6n 0)
 vle     le_drive     0 pwl(0 1.3 15n 1.3 15.1n 0 30n 0 30.1n 1.3 45n 1.3 45.1n 0 60n 0 60.1n 1.3)
 vpre    pre_drive    0 pwl(0 1.3 15n 1.3 15.1n 0 28n 0 28.1n 1.3 45n 1.3 45.1n 0 58n 0 58.1n 1.3)
 vwden   wden_drive   0 pwl(0 0 15.3n 0 15.4n 1.3 27n 1.3 27.1n 0 45.3n 0 45.4n 1.3 57n 1.3 57.1n 0)

@@ -73,18 +73,56 @@ def read_curve(path):
     return curve[:, 0], curve[:, 1]
 
 
+LEVELS = ("wl_peak_v", "cpl_at_peak_v", "wl_end_v")
+
+
+def read_levels(path, vdd):
+    """The read's WL peak, CPL at that peak and WL at the end of the run,
+    as the deck wrote them. The sweep is judged only at the levels of a
+    boosted read that ended within the run."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
+    levels = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition(" = ")
+        try:
+            levels[name.strip()] = float(value)
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a level: {line!r}") from None
+        if not equals:
+            raise ValueError(f"{path}:{number}: not a level: {line!r}")
+    missing = [name for name in LEVELS if name not in levels]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    if levels["wl_peak_v"] <= vdd or levels["cpl_at_peak_v"] <= vdd:
+        raise ValueError(f"no boosted read: WL peak {levels['wl_peak_v']:.3f} V, "
+                         f"CPL {levels['cpl_at_peak_v']:.3f} V, VDD {vdd} V")
+    if levels["wl_end_v"] >= vdd / 2:
+        raise ValueError(f"the read has not ended: WL at {levels['wl_end_v']:.3f} V at the end of the run")
+    return levels
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
     if not folder:
         print("snm: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        levels = read_levels(os.path.join(folder, "snm_levels.txt"), vdd)
         q, qb_of_q = read_curve(os.path.join(folder, "snm_right.txt"))
         qb, q_of_qb = read_curve(os.path.join(folder, "snm_left.txt"))
         upper, lower = lobes(q, qb_of_q, qb, q_of_qb)
-    except ValueError as error:
+    except (KeyError, ValueError) as error:
         print(f"snm: {error}", file=sys.stderr)
         return 1
+    for name in LEVELS:
+        print(f"{name} = {levels[name]:.6g}")
     print(f"snm_upper_mv = {upper * 1000:.3f}")
     print(f"snm_lower_mv = {lower * 1000:.3f}")
     print(f"snm_mv = {min(upper, lower) * 1000:.3f}")

@@ -2,15 +2,18 @@
 # test_snm.py  butterfly margin on curves with known answers
 # =============================================================================
 
+import io
 import os
 import tempfile
 import unittest
+from contextlib import redirect_stderr, redirect_stdout
 
 import numpy as np
 
 from measure import snm
 
 RAIL = 1.0
+READ = "wl_peak_v = 1.16\ncpl_at_peak_v = 1.51\nwl_end_v = 0.002\n"
 SWEEP = np.linspace(0.0, RAIL, 2001)
 
 
@@ -87,11 +90,34 @@ class BadInput(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertNotEqual(snm.main(["snm", folder]), 0)
 
-    def test_main_reads_a_run(self):
+    def run_main(self, levels):
         with tempfile.TemporaryDirectory() as folder:
             for name in ("snm_right.txt", "snm_left.txt"):
                 np.savetxt(os.path.join(folder, name), np.column_stack([SWEEP, step(0.5)]))
-            self.assertEqual(snm.main(["snm", folder]), 0)
+            if levels is not None:
+                with open(os.path.join(folder, "snm_levels.txt"), "w") as stream:
+                    stream.write(levels)
+            saved = os.environ.get("SIGNOFF_VDD")
+            os.environ["SIGNOFF_VDD"] = "0.8"
+            try:
+                with redirect_stdout(io.StringIO()), redirect_stderr(io.StringIO()):
+                    return snm.main(["snm", folder])
+            finally:
+                if saved is None:
+                    del os.environ["SIGNOFF_VDD"]
+                else:
+                    os.environ["SIGNOFF_VDD"] = saved
+
+    def test_main_reads_a_run(self):
+        self.assertEqual(self.run_main(READ), 0)
+
+    def test_main_fails_without_a_boosted_read(self):
+        self.assertEqual(self.run_main(None), 1)
+        self.assertEqual(self.run_main(READ.replace("1.16", "0.0001")), 1)
+        self.assertEqual(self.run_main(READ.replace("1.51", "0.799")), 1)
+        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 1.1")), 1)
+        self.assertEqual(self.run_main(READ.replace("cpl_at_peak_v = 1.51\n", "")), 1)
+        self.assertEqual(self.run_main(READ.replace("1.51", "high")), 1)
 
 
 if __name__ == "__main__":
