@@ -7,10 +7,9 @@
 * control, decoder and core, one read of row 0
 * ---------------------------------------------------------------------------
 * The periphery runs from its own sources, which are turned off for the
-* sweeps so that they solve the cell alone. VDDH is 1.3 V, near the
-* pump's level under load: at 1.2 V the control misses its accesses at
-* ss_cold, which the cpl bench shows, and this bench needs a read that
-* runs.
+* sweeps so that they solve the cell alone. VDDH stays at 1.3 V: at 1.2 V
+* the control misses its accesses at ss_cold, which the cpl bench shows,
+* and this bench needs a read that runs.
 .param vddh = 1.3
 .csparam vhc = {vddh}
 vcore   vdd_core  0 {vdd}
@@ -149,10 +148,14 @@ rforceb force xcell.qb 1e12
 
 .save v(wl0) v(cpl0) v(kcpl) v(kwl) v(cplrdy) v(xcell.q) v(xcell.qb)
 
+* Gmin stepping first, as in the cpl bench, whose control lost its
+* operating point under source stepping.
 .options gminsteps=1
 
 .control
 set wr_singlescale
+
+* read run by the control; levels at the WL peak
 tran 100p 60n 0 200p
 let vh = vhc
 let late = 1
@@ -162,16 +165,17 @@ let cpl_at_peak = vecmax(at_peak * v(cpl0))
 let kick_cpl = vecmin(time + (1 - (v(kcpl) ge vh/2)) * late)
 let kick_wl = vecmin(time + (1 - (v(kwl) ge vh/2)) * late)
 let kick_gap_ns = 1e9 * (kick_wl - kick_cpl)
-let peak_at = vecmin(time + (1 - at_peak) * late)
+let peak_at_ns = 1e9 * vecmin(time + (1 - at_peak) * late)
 let wl_end_v = v(wl0)[length(time) - 1]
 echo kick_gap_ns = $&kick_gap_ns
-echo peak_at_ns = $&peak_at
+echo peak_at_ns = $&peak_at_ns
 echo "wl_peak_v = $&wl_peak" > snm_levels.txt
 echo "cpl_at_peak_v = $&cpl_at_peak" >> snm_levels.txt
 echo "wl_end_v = $&wl_end_v" >> snm_levels.txt
 set wl_peak = "$&wl_peak"
 set cpl_at_peak = "$&cpl_at_peak"
 
+* the two halves of the butterfly, periphery off
 alter vcore dc = 0
 alter vhigh dc = 0
 alter @vclk[pwl] = [ 0 0 1n 0 ]
@@ -192,7 +196,6 @@ let node_in = v(xcell.qb)
 let node_out = v(xcell.q)
 setscale node_in
 wrdata snm_left.txt node_out
-rusage
 .endc
 
 .end

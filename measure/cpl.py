@@ -30,10 +30,10 @@ TIMES = ("boost_cpl", "cpl_restore", "wl_rise", "wl_restore", "wl_off")
 
 def cycles():
     return sequence.idle(sequence.OPENING_IDLE) + [
-            Cycle("read", FIRST_ROW, FIRST_WORD),
-            Cycle("read", OTHER_ROW, OTHER_WORD),
-            Cycle("write", FIRST_ROW, OTHER_WORD),
-            Cycle("idle")]
+        Cycle("read", FIRST_ROW, FIRST_WORD),
+        Cycle("read", OTHER_ROW, OTHER_WORD),
+        Cycle("write", FIRST_ROW, OTHER_WORD),
+        Cycle("idle")]
 
 
 # -----------------------------------------------------------------------------
