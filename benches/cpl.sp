@@ -1,4 +1,4 @@
-* cpl.sp  control and boost core over two reads and a write
+* cpl.sp  control and core over two reads and a write
 * ===========================================================================
 
 .include spice/array.spice

@@ -1,4 +1,4 @@
-* snm.sp  boosted read SNM at the levels of a read run by the control
+* snm.sp  read SNM at the levels of the control's read
 * ===========================================================================
 
 .include spice/array.spice

@@ -1,5 +1,5 @@
 # =============================================================================
-# write.py  cell flip after the wordline reaches 90%, and missed writes
+# write.py  flip time after the WL reaches 90%, missed writes
 # =============================================================================
 
 import os
