@@ -115,7 +115,8 @@ class BadInput(unittest.TestCase):
         self.assertEqual(self.run_main(None), 1)
         self.assertEqual(self.run_main(READ.replace("1.16", "0.0001")), 1)
         self.assertEqual(self.run_main(READ.replace("1.51", "0.799")), 1)
-        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 1.1")), 1)
+        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 1.0")), 1)
+        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 0.78")), 0)
         self.assertEqual(self.run_main(READ.replace("cpl_at_peak_v = 1.51\n", "")), 1)
         self.assertEqual(self.run_main(READ.replace("1.51", "high")), 1)
 
