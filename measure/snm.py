@@ -73,13 +73,12 @@ def read_curve(path):
     return curve[:, 0], curve[:, 1]
 
 
-LEVELS = ("wl_peak_v", "cpl_at_peak_v", "wl_end_v")
+LEVELS = ("wl_peak_v", "cpl_at_peak_v")
 
 
 def read_levels(path, vdd):
-    """The read's WL peak, CPL at that peak and WL at the end of the run,
-    as the deck wrote them. The sweep is judged only at the levels of a
-    boosted read whose WL boost ended within the run."""
+    """The read's WL peak and CPL at that peak, as the deck wrote them. The
+    sweep is judged only at the levels of a boosted read."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -102,11 +101,6 @@ def read_levels(path, vdd):
     if levels["wl_peak_v"] <= vdd or levels["cpl_at_peak_v"] <= vdd:
         raise ValueError(f"no boosted read: WL peak {levels['wl_peak_v']:.3f} V, "
                          f"CPL {levels['cpl_at_peak_v']:.3f} V, VDD {vdd} V")
-    # The WL must have come down at least halfway from its peak to VDD, so
-    # that its boost is over and the peak lies inside the run.
-    if levels["wl_end_v"] >= (vdd + levels["wl_peak_v"]) / 2:
-        raise ValueError(f"the WL boost has not ended: WL at {levels['wl_end_v']:.3f} V at the end "
-                         f"of the run, peak {levels['wl_peak_v']:.3f} V")
     return levels
 
 

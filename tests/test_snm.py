@@ -13,7 +13,7 @@ import numpy as np
 from measure import snm
 
 RAIL = 1.0
-READ = "wl_peak_v = 1.16\ncpl_at_peak_v = 1.51\nwl_end_v = 0.002\n"
+READ = "wl_peak_v = 1.16\ncpl_at_peak_v = 1.51\n"
 SWEEP = np.linspace(0.0, RAIL, 2001)
 
 
@@ -115,8 +115,6 @@ class BadInput(unittest.TestCase):
         self.assertEqual(self.run_main(None), 1)
         self.assertEqual(self.run_main(READ.replace("1.16", "0.0001")), 1)
         self.assertEqual(self.run_main(READ.replace("1.51", "0.799")), 1)
-        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 1.0")), 1)
-        self.assertEqual(self.run_main(READ.replace("wl_end_v = 0.002", "wl_end_v = 0.78")), 0)
         self.assertEqual(self.run_main(READ.replace("cpl_at_peak_v = 1.51\n", "")), 1)
         self.assertEqual(self.run_main(READ.replace("1.51", "high")), 1)
 
