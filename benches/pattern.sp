@@ -110,6 +110,8 @@ xqn15 qb15 q15 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 p
 .save v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
 .save v(xdut.vppwl) v(xdut.vppcpl) v(xdut.sae) v(xdut.vddh) v(xdut.cplrdy) v(xdut.wlup)
 .save v(xdut.xcolumn0.xprecharge.pb)
+.save v(xdut.xpump.a) v(xdut.xpump.b) v(xdut.xpump.p1) v(xdut.xpump.p2) v(xdut.xpump.nw)
+.save v(xdut.xpump.g1) v(xdut.xpump.g2) v(xdut.xpump.h1) v(xdut.xpump.h2) v(xdut.xpump.gpre)
 .save i(vsupply)
 
 * Start from a sleep: the clamp latch is set, and the first release comes

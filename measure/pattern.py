@@ -18,7 +18,8 @@ ONES = (1 << BITS) - 1
 # Column 0's precharge gate stands for every column's, and the pump's
 # flying-capacitor top plates join the boosted nodes in node_max_v.
 PRECHARGE_GATE = "xdut.xcolumn0.xprecharge.pb"
-PUMP_NODES = ()
+PUMP_NODES = tuple(f"xdut.xpump.{node}" for node in
+                   ("a", "b", "p1", "p2", "nw", "g1", "g2", "h1", "h2", "gpre"))
 
 
 def cycles():

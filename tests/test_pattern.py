@@ -71,6 +71,8 @@ def ideal_run(short_write=None, wrong_read=None):
         times, levels, times_bar, levels_bar = bl_steps[bit]
         vectors[f"v(xdut.bl{bit})"] = step(time, times, levels, VDD)
         vectors[f"v(xdut.blb{bit})"] = step(time, times_bar, levels_bar, VDD)
+    for name in pattern.PUMP_NODES:
+        vectors[f"v({name})"] = np.full_like(time, 1.4)
     vectors["i(vsupply)"] = np.full_like(time, -10e-6)
     return vectors, writes
 
@@ -98,6 +100,20 @@ class Figures(unittest.TestCase):
         self.assertEqual(found["order_faults"], 0)
         self.assertAlmostEqual(found["vddh_edge_min_v"], 1.3, places=6)
         self.assertAlmostEqual(found["rest_margin_ns"], 25.0, places=6)
+
+    def test_pump_node_counts_in_the_highest_node(self):
+        vectors = dict(self.vectors)
+        node = "v(" + pattern.PUMP_NODES[3] + ")"
+        vectors[node] = vectors[node].copy()
+        vectors[node][200] = 1.85
+        found, _, _ = pattern.figures(self.plot(vectors), VDD)
+        self.assertAlmostEqual(found["node_max_v"], 1.85, places=6)
+
+    def test_missing_pump_node_fails(self):
+        vectors = dict(self.vectors)
+        del vectors["v(" + pattern.PUMP_NODES[0] + ")"]
+        with self.assertRaises(raw.RawError):
+            pattern.figures(self.plot(vectors), VDD)
 
     def test_lowest_vddh_at_a_rising_edge(self):
         run, _ = pattern.cycles()
