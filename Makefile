@@ -70,7 +70,7 @@ crossings: netlists
 	@mkdir -p build/crossings
 	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I{} sh -c \
 	  'bench=$${1%@*}; corner=$${1#*@}; \
-	   signoff sim crossings/crossings.toml $$bench --corner $$corner --out build/crossings/$$1 \
+	   signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$1 \
 	     > build/crossings/$$1.log 2>&1 || { echo "$$1: run failed, see build/crossings/$$1.log"; exit 1; }' _ {}
 	@for run in $(CROSSING_RUNS); do echo "### $$run"; cat build/crossings/$$run/spec/table.md; done
 
