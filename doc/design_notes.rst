@@ -488,6 +488,333 @@ deck. Under bypass, source stepping lost the operating point at five of
 eleven runs, so gmin stepping now comes first in those decks, and the
 sign-off of df26925 took 132 CPU minutes (section 3.2).
 
+2.34 Write bench: data setup and missed writes
+----------------------------------------------
+
+The write bench now sets D up 12.5 ns before the data latch closes, as the
+macro's inputs are. Its measurement counts a write only if the cell holds
+the opposite value (its nodes at least VDD/2 apart) when the WL passes 10%
+of its peak, and the written value at the end of the window. Any other
+write is a missed write, printed with its reason and counted in
+``write_missed`` (project row ``write_missed``, at most 0 in every one of
+40 samples at every corner). A missed write gives no flip time, and when
+both writes of a sample are missed ``flip_ns`` is not printed, so the
+``write_flip`` row fails as unmeasured rather than reading a time.
+
+The write bench with 40 samples at each corner (schematic, ``signoff
+sim`` of 23 December 2026 on commit d12a541 and its working tree) missed
+no write. A negative signed flip is a cell that crossed before the WL
+reached 90%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - write_missed
+     - flip_ns, worst
+     - Signed flips, ns
+     - CPU, s
+   * - tt
+     - 0
+     - 0.019 (sample 35)
+     - -0.139 to 0.019
+     - 138
+   * - ss_cold
+     - 0
+     - 0.086 (sample 26)
+     - -0.315 to 0.086
+     - 134
+   * - ff_hot
+     - 0
+     - 0
+     - -0.093 to -0.020
+     - 151
+   * - fs_cold
+     - 0
+     - 0.208 (sample 26)
+     - -0.055 to 0.208
+     - 148
+   * - sf_hot
+     - 0
+     - 0
+     - -0.167 to -0.043
+     - 151
+
+The 40 samples of a corner take 2.2 to 2.5 CPU minutes, as before.
+
+2.35 cpl bench driven by the control
+------------------------------------
+
+The cpl bench now runs the real ``timing_control`` and ``row_decoder``
+with the core: the kicks, WLEN, CPLSEL and the selects come from the
+control, which sees the replica column of all 16 rows and the 16 columns'
+precharge, write drivers and sense amplifiers. Rows 0 and 15 hold cells;
+the other rows have their switches, replica cells and wire. The run opens
+as the macro does, with a SLEEP pulse and three idle cycles, then reads
+row 0 (0xAAAA), reads row 15 (0x5555) one cycle later, writes 0x5555 to
+row 0 and ends with an idle cycle. Row 15 is the second row so that every
+address bit and every select changes between the reads. VDDH comes from a
+bench source at 1.2 V, the least that the pump must hold at a clock edge
+(row ``vddh_edge``), where the control's spacing is tightest. The core has
+a VDDH source of its own so that its charge is read alone.
+
+The post step (``measure/cpl.py``) takes every figure from the waveforms
+of all three accesses: each read's CPL peak (both printed under
+``cpl_peak_v``, so the floor and the ceiling rows each see both), CPL
+minus WL while the WL is above VDD/2 on each read, the deepest dip of
+VPPWL, VPPCPL and N1 from the first restore on outside every kick, the
+handshake times, the WL off time after WLEN falls, and the highest WL of
+any other row during each access. It also prints bits read or written
+wrong (``errors``) and runs the pattern's ordering check cycle by cycle
+(``order_faults``, project row ``cpl_order``), which names the cycle, the
+row and the signal of each fault. Where an access does not happen, the
+step names the cycle and the missing signal and exits non-zero.
+
+Figures at VDDH 1.2 V (schematic, ``signoff sim`` of 23 December 2026 on
+the working tree of commit d12a541):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - cpl_peak_v (two reads), V
+     - 1.533, 1.533
+     - not taken
+     - 1.727, 1.728
+     - not taken
+     - 1.540, 1.541
+   * - cpl_minus_wl_min_v, V
+     - 0.365
+     - not taken
+     - 0.425
+     - not taken
+     - 0.376
+   * - restore_droop_mv
+     - 74.8
+     - not taken
+     - 81.4
+     - not taken
+     - 75.1
+   * - boost_cpl_ns
+     - 2.46
+     - not taken
+     - 1.31
+     - not taken
+     - 2.11
+   * - wl_off_ns
+     - 0.48
+     - not taken
+     - 0.37
+     - not taken
+     - 0.46
+   * - wl_idle_max_v
+     - 0.016
+     - not taken
+     - 0.018
+     - not taken
+     - 0.013
+   * - order_faults
+     - 2
+     - 5
+     - 0
+     - 5
+     - 0
+   * - errors
+     - 0
+     - not taken
+     - 0
+     - not taken
+     - 0
+   * - CPU, s
+     - 55
+     - 40
+     - 45
+     - 49
+     - 35
+
+Three failures of the control at VDDH 1.2 V came out of this bench. None
+was fixed here; they belong to the control.
+
+* At tt the write of row 0 ends 16.5 ns after its edge. LE then rises
+  through its nfet_01v8_lvt follower only to 0.58 V, since VDDH is 1.2 V,
+  and the 2 um pfet_01v8 that finishes it from VDD gives about 2.5 uA
+  there (a scratch run with its drain current saved), so LE is at 0.68 V
+  at the next edge. The CE latch still holds 1, and the idle cycle after
+  the write launches a read of row 0 (ordering faults in cycle 6: WL0
+  above VDD/2 and CPL0 boosted in an idle cycle).
+* At fs_cold the read of row 15 reads row 0 again and the write becomes a
+  read: the address and WE latches miss their edges the same way.
+* At ss_cold the first read is not launched at its edge, and the access
+  launched one cycle later has no WL kick. With the bench's VDDH at 1.3 V
+  (scratch copy) the first read runs (CPL peak 1.514 V) but ends 23 ns
+  after its edge, the read of row 15 is lost and the later cycles launch
+  stale accesses.
+
+The same bench with VDDH at 1.3 V (scratch copy, ``signoff sim`` of
+23 December 2026) ran clean at tt: no ordering fault, no wrong bit, CPL
+peaks of 1.538 V and 1.539 V, CPL minus WL of 0.373 V and a droop of
+75.6 mV. At fs_cold the read of row 15 was still not launched. So the
+late LE at tt is a matter of the VDDH level, while fs_cold and ss_cold
+fail at either level.
+
+So the locked rows ``cpl_peak_min`` (ss_cold), ``cpl_over_wl`` and
+``restore_droop`` are not measured at ss_cold and fs_cold, and
+``cpl_order`` fails at tt, ss_cold and fs_cold.
+
+2.36 snm bench timed by the control
+-----------------------------------
+
+A version of the snm bench ran the real control and decoder on the core in
+every sample, so that the WL kick followed CPLRDY at the control's own
+spacing. The gaps from the CPL kick to the WL kick were 3.22 ns at tt,
+7.56 ns at ss_cold, 1.81 ns at ff_hot, 3.58 ns at fs_cold and 2.67 ns to
+3.22 ns over the 40 samples at sf_hot (schematic, ``signoff sim`` of
+23 December 2026 on the working tree of commit dcde753, VDDH 1.3 V), and
+``read_snm`` read 293.2 mV at sf_hot and 399 mV at ss_cold. The fixed
+5.5 ns gap of the earlier bench was short of the control's at ss_cold.
+Each sample then took 15 s to 22 s of CPU against 3.5 s, about 14 CPU
+minutes a corner, because the sweeps still solve the idle periphery at
+every point, which the sign-off's CPU budget cannot carry.
+
+The committed bench therefore drives the core from sources again, with the
+WL kick 8.5 ns after the CPL kick, the control's slowest gap with margin.
+The levels that the sweep uses are those of the settled boosts, which the
+gap does not move: at ss_cold the 40 samples gave 405.0 mV at mean minus
+3 sigma (WL peak 1.160 V to 1.166 V, CPL 1.510 V to 1.516 V; schematic,
+``signoff sim`` of 23 December 2026 on commit 9a84990) against 399 mV from
+the control-driven bench, in 180 CPU seconds. The post step refuses a run
+whose WL or CPL did not rise above VDD.
+
+2.37 Pull-up length of the bitcell
+----------------------------------
+
+Finding M11 of the design review asks whether a longer pull-up (0.25 um or
+0.3 um against 0.15 um, width 0.42 um) would let the cell write without
+the WL boost, and at what cost in read SNM. Scratch copies of the project
+with each length in ``xschem/bitcell.sch`` ran, through ``signoff sim`` on
+23 December 2026 (schematic, 40 samples each):
+
+* the write bench as committed, and a copy with the WL kick held off, so
+  that the WL rises only to VDD, at fs_cold and tt;
+* the snm bench of commit 061a252 (core from fixed sources), since the
+  pull-up does not change the boosted levels, at sf_hot and tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up L
+     - 0.15 um
+     - 0.25 um
+     - 0.30 um
+   * - Read SNM, mean - 3 sigma, sf_hot, mV
+     - 282.1
+     - 260.0
+     - 254.0
+   * - Read SNM, mean - 3 sigma, tt, mV
+     - 375.4
+     - 350.3
+     - 344.8
+   * - Boosted write, worst flip, fs_cold, ns
+     - 0.208
+     - not run
+     - 0.200
+   * - WL at VDD, fs_cold: samples with a missed write
+     - 36 of 40 (70 writes)
+     - 31 of 40 (55 writes)
+     - 31 of 40 (54 writes)
+   * - WL at VDD, tt: worst flip, ns
+     - 5.35 (3 samples over 4 ns)
+     - 3.55
+     - 3.49
+
+Without the boost the cell still fails to write in most samples at fs_cold
+at either longer length, so the longer pull-up does not remove the
+dependence on the WL boost that the finding names. It helps only at tt,
+where the boost is not in doubt, and it costs 22 mV to 28 mV of read SNM at
+sf_hot. The pull-up stays at 0.15 um. The boost's part in every write is
+covered by ``write_flip`` and ``write_missed`` at every corner, and the
+boost's own level by the cpl bench.
+
+2.38 Planted fault of the boost core
+------------------------------------
+
+``tests/faults/cpl_switch_on_vdd.patch`` labels the source of the row
+switch's MC1, the path from VPPCPL to the row's CPL, VDD instead of
+VPPCPL, a slip from the neighbouring MC2. The selected row's CPL then
+stays near VDD on a read. Its ``[[fault]]`` entry rebuilds the netlists
+and expects row ``cpl_over_wl`` to fail. The patched copy's cpl bench
+(``signoff sim``, 23 December 2026) gave CPL minus WL of -0.331 V at
+sf_hot and -0.347 V at tt, against 0.376 V and 0.365 V without it, with
+CPL peaks of 0.897 V and 0.893 V.
+``signoff run --only faults`` was not run here, to keep to two
+simulations at a time; the patched copy's bench was run with ``signoff
+sim`` instead.
+
+2.39 Wake bench cases
+---------------------
+
+The wake bench now enters sleep five times: twice from an idle cycle with
+a bled sleep, once 8 ns into a read, and once 100 ps before an edge that
+has CE high, after a read that has just ended. A read follows 20 idle
+cycles awake, so that the replica detector is tried after VDDH has risen
+with no load. The releases fall at five clock phases. The cycle whose edge
+meets SLEEP may launch or be blocked, so its Q must end as either the
+earlier word or the word read, and every later read must return its word.
+Two new rows judge the releases: VDDH at the edge of the first access
+(``wake_vddh``, at least 1.1 V) and the time from the second counted edge
+to the clamps' release (``clamp_release``, at most 10 ns). At tt the bench
+gave 0 errors and 0 ordering faults, a wake of 82.96 ns, 1.358 V at the
+first access and 1.83 ns to the clamps' release, and the raced read
+launched (schematic, ``signoff sim`` of 23 December 2026 on commit
+5fa332d). The run is 2.56 us against 1.69 us and took 8.5 CPU minutes at
+tt against 5.4.
+
+2.40 Periphery pump at the cold corners
+---------------------------------------
+
+VDDH load with an ideal rail. The macro's VDDH was held at 1.35 V by an
+ideal source in a scratch copy of the pattern deck (pump removed; zero-volt
+sources split the rail by block; schematic, 23 December 2026, on 061a252).
+At fs_cold the full pattern still failed with VDDH held at 1.35 V. It lost
+336 bits with 38 ordering faults, access was 25 ns (overrun), the shortest
+write pulse was 0.08 ns and rest_margin was 11.1 ns. The fs_cold failure is
+therefore not caused by the pump. The fs_cold load was not counted, because
+the block currents were not saved in that run.
+
+At ss_cold a short deck ran 3 idle cycles, 4 writes and 8 back-to-back
+reads with alternating data. Read cycles drew 1,602 fC on average and
+2,144 fC at most from VDDH. The worst read cycle drew 1,236 fC for control,
+134 fC for the decoder, 224 fC for the core and 549 fC for the columns. About
+a third of that charge comes in the first 3 ns after the edge and the rest
+is spread through the cycle, with a step in the last nanosecond.
+
+Pump bench attempts at ss_cold (schematic, scratch decks on the sign-off
+model header, 40 uA stand-in load):
+
+1. Output-switch gate pull-downs MG1S/MG2S changed to nfet_01v8_lvt. VDDH at
+   the third edge went from 0.368 V to 0.406 V and the lowest edge from
+   0.446 V to 0.482 V. fs_cold did not change (1.330 V).
+2. Charging switches of 20 um with 14 um boost capacitors gave 0.386 V and
+   0.222 V. The same with 150 um plate pull-ups gave 0.611 V and 0.519 V.
+3. The plate pull-up gates were kicked below VSS through a 128 fF capacitor,
+   with a stacked pull-down and 20 um plate pfets. Both plates stayed high
+   and the pump stopped (0.175 V).
+
+Why ss_cold is out of reach so far: at ss_cold every pull-up that runs
+from VDD is weak. A pfet_01v8 gets about 0.5 uA/um at Vgs 0.8 V. An
+nfet_01v8_lvt charging switch whose gate is boosted only to about 1.37 V,
+with its source near 0.6 V, passed about 25 uA, so the flying nodes charged
+only to 0.55 V to 0.65 V. The plates rose only to about 0.6 V under load.
+Once loaded, VDDH fell below VDD, which also starves the output pfets. The
+pump still reaches 1.43 V unloaded at ss_cold. When the bench started with
+VDDH at 1.3 V at ss_cold, GO stayed low and the pump never ran again. This
+needs a look at the comparator's reset at ss_cold.
+
 3. Simulation time
 ==================
 

@@ -154,8 +154,10 @@ the last column says so, and the item is in the pending list.
      - serious
      - Every row-switch shifter output driven both ways on its own rail; the
        WL is pulled off by a node powered from SEL as soon as WLEN falls.
-     - ``cpl`` bench (read of row 0, read of row 1, write of row 0;
-       ``wl_off_ns``, ``wl_idle_max_v``); the ordering check of ``pattern``.
+     - ``cpl`` bench driven by the real control and decoder (read of row 0,
+       read of row 15, write of row 0; ``wl_off_ns``, ``wl_idle_max_v``,
+       and the cycle-by-cycle ordering row ``cpl_order``); the ordering
+       check of ``pattern``.
    * - R13
      - The WL booster's restore drooped 233 mV at the sf 0 C crossing.
      - serious
@@ -169,27 +171,31 @@ the last column says so, and the item is in the pending list.
      - serious
      - CPLRDY and WLUP fall only at rest, and the control starts a kick only
        when both are low on both edges of their shifters.
-     - ``cpl`` bench back-to-back reads; ``pattern`` ordering check.
+     - ``cpl`` bench back-to-back reads at the control's own spacing
+       (``cpl_order``); ``pattern`` ordering check.
    * - R15
      - The write bench set D 0.4 ns before the data flip-flop's clock, and
        the slow flips were writes that never happened.
      - serious
-     - D is set up 13 ns before the data latch closes.
-     - ``write`` bench. The missed-write figure and the check of the
-       opposite value before the WL rises are not built yet (pending).
+     - D is set up 12.5 ns before the data latch closes. A write counts
+       only if the cell holds the opposite value when the WL rises and the
+       written value at the end.
+     - ``write`` bench, rows ``write_flip`` and ``write_missed`` (40
+       samples at every corner).
    * - R16
      - Rail wire estimates sit inside the cell that is to be drawn.
      - serious
-     - Not done; they move with the drawn core.
-     - Nothing yet (pending, with the drawn core).
+     - The VPPWL and VPPCPL rail estimates moved from ``boost_core`` to the
+       macro's top level and to the benches that hold the core.
+     - The netlists; the drawn core is judged on its own configuration.
    * - R17
      - A replica detector on VDDH would trip at a level that follows VDDH.
      - serious
      - nfet_01v8_lvt pair comparing RBL with 0.8 VDD from a poly divider,
        enabled from the WL kick until sense.
      - ``sense_margin`` (the pattern's least bitline differential at
-       SAE). The read after 20 idle cycles is not in the wake bench yet
-       (pending).
+       SAE); the wake bench's read after 20 idle cycles, judged by its
+       error count.
    * - R18
      - The VDDH load was half counted, and a doubler of 16.5 kohm would sag
        under 1.2 V.
@@ -208,16 +214,16 @@ the last column says so, and the item is in the pending list.
      - serious
      - Counter nodes that only fall, through nfet_01v8_lvt, once per wake;
        the clamp latch is released by CLK and the last count in series.
-     - The ``wake`` row and ``wake_order``. The row for the time from the
-       second edge to the clamps' release is not built yet (pending).
+     - The ``wake`` row, ``wake_order`` and ``clamp_release`` (second
+       counted edge to the clamps' release).
    * - R21
      - SLEEP rising just before an edge let the clamps land inside an access.
      - serious
      - SLEEP is sampled by the input latch (open only while CLK is low and
        no access runs); a sampled SLEEP blocks the launch, and the clamp is
        set only while no access runs.
-     - Nothing yet: SLEEP during a read and SLEEP 100 ps before an edge
-       with CE high are not in the wake bench yet (pending).
+     - The wake bench's SLEEP 8 ns into a read and SLEEP 100 ps before an
+       edge with CE high, judged by ``retention`` and ``wake_order``.
    * - M5
      - The VDDH precharge device had no gate drive that worked both awake
        and asleep.
@@ -247,11 +253,11 @@ the last column says so, and the item is in the pending list.
    * - M9
      - An ideal switch stood in for the CPLRDY handshake in the snm bench.
      - minor
-     - The snm bench drives WLEN 5.5 ns after the CPL kick, the slowest
-       CPLRDY of the ``cpl`` bench (4.0 ns at ss_cold) with margin. This
-       timing is taken from the core's bench, not from the control's own
-       run at each corner, so the fix is not complete.
-     - ``snm`` bench; timing from the control's run is pending.
+     - The snm bench drives the WL kick 8.5 ns after the CPL kick, the
+       slowest gap of the control's own run (7.6 ns at ss_cold) with margin.
+       Running the control in every sample cost 14 CPU minutes a corner and
+       moved the SNM by 6 mV (design notes 2.36).
+     - ``snm`` bench, ``read_snm``.
    * - M10
      - The wake bench discharges internal nodes through ideal switches.
      - minor
@@ -260,8 +266,10 @@ the last column says so, and the item is in the pending list.
    * - M11
      - The bitcell writes only with the WL boost.
      - minor
-     - Not decided yet.
-     - Nothing yet (pending).
+     - The pull-up stays at 0.15 um: 0.25 um and 0.3 um cost 22 mV to
+       28 mV of read SNM and still miss most writes without the boost at
+       fs_cold (design notes 2.37).
+     - ``write_flip`` and ``write_missed`` with the boost at every corner.
 
 3. Cases from the second reading
 ================================
