@@ -61,18 +61,22 @@ pattern snm wake write cpl pump column: netlists
 # Crossings of the ranges, outside CI
 # -----------------------------------------------------------------------------
 # Each block's shortest bench once at every crossing; four runs at a time, one
-# thread each. A run that fails to simulate is named and fails the target.
+# thread each. A run that misses a row or fails to simulate is named, and the
+# target fails after printing every table.
 CROSSINGS        := sf_cold fs_hot ff_0v8_hot ss_0v9_cold ss_cold_high_rc
 CROSSING_BENCHES := pump column cpl write snm sa_offset pattern
 CROSSING_RUNS    := $(foreach c,$(CROSSINGS),$(foreach b,$(CROSSING_BENCHES),$(b)@$(c)))
 
 crossings: netlists
 	@mkdir -p build/crossings
-	@printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I{} sh -c \
+	@status=0; \
+	printf '%s\n' $(CROSSING_RUNS) | xargs -P 4 -I{} sh -c \
 	  'bench=$${1%@*}; corner=$${1#*@}; \
 	   signoff sim crossings/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$1 \
-	     > build/crossings/$$1.log 2>&1 || { echo "$$1: run failed, see build/crossings/$$1.log"; exit 1; }' _ {}
-	@for run in $(CROSSING_RUNS); do echo "### $$run"; cat build/crossings/$$run/spec/table.md; done
+	     > build/crossings/$$1.log 2>&1 || { echo "$$1: a row missed or the run failed, see build/crossings/$$1.log"; exit 1; }' _ {} \
+	  || status=1; \
+	for run in $(CROSSING_RUNS); do echo "### $$run"; cat build/crossings/$$run/spec/table.md || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build
