@@ -285,10 +285,6 @@ C {devices/lab_pin.sym} 4620 -450 0 1 {name=l169 lab=VDD}
 C {devices/lab_pin.sym} 4580 -420 0 0 {name=l170 lab=BOOST_CPL}
 C {devices/lab_pin.sym} 4620 -390 0 1 {name=l171 lab=KG1}
 C {devices/lab_pin.sym} 4620 -420 0 1 {name=l172 lab=VDD}
-T {stage 1 capacitor} 4580 -325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4600 -250 0 0 {name=C1 model=cap_mim_m3_1 W=42 L=42 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 4600 -280 0 1 {name=l173 lab=N1}
-C {devices/lab_pin.sym} 4600 -220 0 1 {name=l174 lab=B1}
 T {Stage 2 plate, sized like stage 1 for its 0.45 pF plate.} 4580 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4600 -80 0 0 {name=MF2 W=5 L=0.15 nf=1 mult=1
 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -339,10 +335,6 @@ C {devices/lab_pin.sym} 5460 -280 0 1 {name=l203 lab=VDD}
 C {devices/lab_pin.sym} 5420 -250 0 0 {name=l204 lab=BOOST_CPL}
 C {devices/lab_pin.sym} 5460 -220 0 1 {name=l205 lab=KG2}
 C {devices/lab_pin.sym} 5460 -250 0 1 {name=l206 lab=VDD}
-T {stage 2 capacitor} 5420 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5440 -80 0 0 {name=C2 model=cap_mim_m3_1 W=14.1 L=14.1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 5440 -110 0 1 {name=l207 lab=VPPCPL}
-C {devices/lab_pin.sym} 5440 -50 0 1 {name=l208 lab=B2}
 T {Stage 1 precharge, 60 um, and its gate on N1. The lift runs from KH until K2H, so it is off before N1 rises and never conducts back into VDD.} 5420 15 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5440 90 0 0 {name=MPRE1 W=60 L=0.15 nf=1 mult=1
 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -521,3 +513,147 @@ C {devices/lab_pin.sym} 8820 -620 0 1 {name=l321 lab=CPLRDY}
 C {devices/lab_pin.sym} 8780 -590 0 0 {name=l322 lab=NB}
 C {devices/lab_pin.sym} 8820 -560 0 1 {name=l323 lab=VSS}
 C {devices/lab_pin.sym} 8820 -590 0 1 {name=l324 lab=VSS}
+T {MIM units of 6.32 um, one array with stage 2 in its centre column} 0 800 0 0 0.2 0.2 {}
+T {stage 1 capacitor, 42 units of 6.32 um, 3.56 pF} 0 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 900 0 0 {name=C1U1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=lc1u1t lab=N1}
+C {devices/lab_pin.sym} 20 930 0 1 {name=lc1u1b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 900 0 0 {name=C1U2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 870 0 1 {name=lc1u2t lab=N1}
+C {devices/lab_pin.sym} 180 930 0 1 {name=lc1u2b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 900 0 0 {name=C1U3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 870 0 1 {name=lc1u3t lab=N1}
+C {devices/lab_pin.sym} 340 930 0 1 {name=lc1u3b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=C1U4 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 870 0 1 {name=lc1u4t lab=N1}
+C {devices/lab_pin.sym} 500 930 0 1 {name=lc1u4b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 900 0 0 {name=C1U5 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 870 0 1 {name=lc1u5t lab=N1}
+C {devices/lab_pin.sym} 660 930 0 1 {name=lc1u5b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 900 0 0 {name=C1U6 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 1 {name=lc1u6t lab=N1}
+C {devices/lab_pin.sym} 820 930 0 1 {name=lc1u6b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 900 0 0 {name=C1U7 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 870 0 1 {name=lc1u7t lab=N1}
+C {devices/lab_pin.sym} 980 930 0 1 {name=lc1u7b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 900 0 0 {name=C1U8 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 870 0 1 {name=lc1u8t lab=N1}
+C {devices/lab_pin.sym} 1140 930 0 1 {name=lc1u8b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=C1U9 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 870 0 1 {name=lc1u9t lab=N1}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=lc1u9b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 900 0 0 {name=C1U10 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 870 0 1 {name=lc1u10t lab=N1}
+C {devices/lab_pin.sym} 1460 930 0 1 {name=lc1u10b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 900 0 0 {name=C1U11 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 870 0 1 {name=lc1u11t lab=N1}
+C {devices/lab_pin.sym} 1620 930 0 1 {name=lc1u11b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 900 0 0 {name=C1U12 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 870 0 1 {name=lc1u12t lab=N1}
+C {devices/lab_pin.sym} 1780 930 0 1 {name=lc1u12b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 900 0 0 {name=C1U13 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 870 0 1 {name=lc1u13t lab=N1}
+C {devices/lab_pin.sym} 1940 930 0 1 {name=lc1u13b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 900 0 0 {name=C1U14 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 870 0 1 {name=lc1u14t lab=N1}
+C {devices/lab_pin.sym} 2100 930 0 1 {name=lc1u14b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 900 0 0 {name=C1U15 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 870 0 1 {name=lc1u15t lab=N1}
+C {devices/lab_pin.sym} 2260 930 0 1 {name=lc1u15b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 900 0 0 {name=C1U16 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 870 0 1 {name=lc1u16t lab=N1}
+C {devices/lab_pin.sym} 2420 930 0 1 {name=lc1u16b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 900 0 0 {name=C1U17 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 870 0 1 {name=lc1u17t lab=N1}
+C {devices/lab_pin.sym} 2580 930 0 1 {name=lc1u17b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 900 0 0 {name=C1U18 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 870 0 1 {name=lc1u18t lab=N1}
+C {devices/lab_pin.sym} 2740 930 0 1 {name=lc1u18b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 900 0 0 {name=C1U19 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 870 0 1 {name=lc1u19t lab=N1}
+C {devices/lab_pin.sym} 2900 930 0 1 {name=lc1u19b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 900 0 0 {name=C1U20 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 870 0 1 {name=lc1u20t lab=N1}
+C {devices/lab_pin.sym} 3060 930 0 1 {name=lc1u20b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1040 0 0 {name=C1U21 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1010 0 1 {name=lc1u21t lab=N1}
+C {devices/lab_pin.sym} 20 1070 0 1 {name=lc1u21b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 1040 0 0 {name=C1U22 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1010 0 1 {name=lc1u22t lab=N1}
+C {devices/lab_pin.sym} 180 1070 0 1 {name=lc1u22b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1040 0 0 {name=C1U23 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1010 0 1 {name=lc1u23t lab=N1}
+C {devices/lab_pin.sym} 340 1070 0 1 {name=lc1u23b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1040 0 0 {name=C1U24 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1010 0 1 {name=lc1u24t lab=N1}
+C {devices/lab_pin.sym} 500 1070 0 1 {name=lc1u24b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1040 0 0 {name=C1U25 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1010 0 1 {name=lc1u25t lab=N1}
+C {devices/lab_pin.sym} 660 1070 0 1 {name=lc1u25b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 1040 0 0 {name=C1U26 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1010 0 1 {name=lc1u26t lab=N1}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=lc1u26b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 1040 0 0 {name=C1U27 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1010 0 1 {name=lc1u27t lab=N1}
+C {devices/lab_pin.sym} 980 1070 0 1 {name=lc1u27b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 1040 0 0 {name=C1U28 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1010 0 1 {name=lc1u28t lab=N1}
+C {devices/lab_pin.sym} 1140 1070 0 1 {name=lc1u28b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1040 0 0 {name=C1U29 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 1010 0 1 {name=lc1u29t lab=N1}
+C {devices/lab_pin.sym} 1300 1070 0 1 {name=lc1u29b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 1040 0 0 {name=C1U30 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 1010 0 1 {name=lc1u30t lab=N1}
+C {devices/lab_pin.sym} 1460 1070 0 1 {name=lc1u30b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 1040 0 0 {name=C1U31 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1010 0 1 {name=lc1u31t lab=N1}
+C {devices/lab_pin.sym} 1620 1070 0 1 {name=lc1u31b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1040 0 0 {name=C1U32 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1010 0 1 {name=lc1u32t lab=N1}
+C {devices/lab_pin.sym} 1780 1070 0 1 {name=lc1u32b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1940 1040 0 0 {name=C1U33 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1940 1010 0 1 {name=lc1u33t lab=N1}
+C {devices/lab_pin.sym} 1940 1070 0 1 {name=lc1u33b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 1040 0 0 {name=C1U34 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2100 1010 0 1 {name=lc1u34t lab=N1}
+C {devices/lab_pin.sym} 2100 1070 0 1 {name=lc1u34b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2260 1040 0 0 {name=C1U35 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2260 1010 0 1 {name=lc1u35t lab=N1}
+C {devices/lab_pin.sym} 2260 1070 0 1 {name=lc1u35b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2420 1040 0 0 {name=C1U36 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1010 0 1 {name=lc1u36t lab=N1}
+C {devices/lab_pin.sym} 2420 1070 0 1 {name=lc1u36b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2580 1040 0 0 {name=C1U37 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2580 1010 0 1 {name=lc1u37t lab=N1}
+C {devices/lab_pin.sym} 2580 1070 0 1 {name=lc1u37b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2740 1040 0 0 {name=C1U38 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2740 1010 0 1 {name=lc1u38t lab=N1}
+C {devices/lab_pin.sym} 2740 1070 0 1 {name=lc1u38b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 1040 0 0 {name=C1U39 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2900 1010 0 1 {name=lc1u39t lab=N1}
+C {devices/lab_pin.sym} 2900 1070 0 1 {name=lc1u39b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3060 1040 0 0 {name=C1U40 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3060 1010 0 1 {name=lc1u40t lab=N1}
+C {devices/lab_pin.sym} 3060 1070 0 1 {name=lc1u40b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1180 0 0 {name=C1U41 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=lc1u41t lab=N1}
+C {devices/lab_pin.sym} 20 1210 0 1 {name=lc1u41b lab=B1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 1180 0 0 {name=C1U42 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1150 0 1 {name=lc1u42t lab=N1}
+C {devices/lab_pin.sym} 180 1210 0 1 {name=lc1u42b lab=B1}
+T {stage 2 capacitor, 5 units of 6.32 um, 0.42 pF} 0 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1400 0 0 {name=C2U1 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1370 0 1 {name=lc2u1t lab=VPPCPL}
+C {devices/lab_pin.sym} 20 1430 0 1 {name=lc2u1b lab=B2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 1400 0 0 {name=C2U2 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1370 0 1 {name=lc2u2t lab=VPPCPL}
+C {devices/lab_pin.sym} 180 1430 0 1 {name=lc2u2b lab=B2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1400 0 0 {name=C2U3 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1370 0 1 {name=lc2u3t lab=VPPCPL}
+C {devices/lab_pin.sym} 340 1430 0 1 {name=lc2u3b lab=B2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1400 0 0 {name=C2U4 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1370 0 1 {name=lc2u4t lab=VPPCPL}
+C {devices/lab_pin.sym} 500 1430 0 1 {name=lc2u4b lab=B2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1400 0 0 {name=C2U5 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 1370 0 1 {name=lc2u5t lab=VPPCPL}
+C {devices/lab_pin.sym} 660 1430 0 1 {name=lc2u5b lab=B2}

@@ -163,13 +163,7 @@ C {devices/lab_pin.sym} 2100 230 0 1 {name=l89 lab=PG}
 C {devices/lab_pin.sym} 2060 260 0 0 {name=l90 lab=NB}
 C {devices/lab_pin.sym} 2100 290 0 1 {name=l91 lab=VSS}
 C {devices/lab_pin.sym} 2100 260 0 1 {name=l92 lab=VSS}
-T {boost capacitor and VPPWL reservoir, sized for about 1.5 VDD and a WL charge loss under 100 mV} 2060 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 430 0 0 {name=CWL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2080 400 0 1 {name=l93 lab=VPPWL}
-C {devices/lab_pin.sym} 2080 460 0 1 {name=l94 lab=BOT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2920 -760 0 0 {name=CRS model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2920 -790 0 1 {name=l95 lab=VPPWL}
-C {devices/lab_pin.sym} 2920 -730 0 1 {name=l96 lab=VSS}
+T {boost capacitor and VPPWL reservoir below, sized for about 1.5 VDD and a WL charge loss under 100 mV} 2060 355 0 0 0.2 0.2 {}
 T {Kick done on VDDH. The plate device sits at the top, so DS never shares charge with DBH early.} 2900 -665 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2920 -590 0 0 {name=MPD1 W=0.6 L=0.15 nf=1 mult=1
 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -269,3 +263,45 @@ C {devices/lab_pin.sym} 4620 -790 0 1 {name=l157 lab=WLUP}
 C {devices/lab_pin.sym} 4580 -760 0 0 {name=l158 lab=NB}
 C {devices/lab_pin.sym} 4620 -730 0 1 {name=l159 lab=VSS}
 C {devices/lab_pin.sym} 4620 -760 0 1 {name=l160 lab=VSS}
+T {MIM units of 4.6 um, one array in the layout, so the boost ratio tracks across the die} 0 800 0 0 0.2 0.2 {}
+T {boost capacitor, 10 units of 4.6 um, 458 fF} 0 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 900 0 0 {name=CWLU1 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=lcwlu1t lab=VPPWL}
+C {devices/lab_pin.sym} 20 930 0 1 {name=lcwlu1b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 900 0 0 {name=CWLU2 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 870 0 1 {name=lcwlu2t lab=VPPWL}
+C {devices/lab_pin.sym} 180 930 0 1 {name=lcwlu2b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 900 0 0 {name=CWLU3 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 870 0 1 {name=lcwlu3t lab=VPPWL}
+C {devices/lab_pin.sym} 340 930 0 1 {name=lcwlu3b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 900 0 0 {name=CWLU4 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 870 0 1 {name=lcwlu4t lab=VPPWL}
+C {devices/lab_pin.sym} 500 930 0 1 {name=lcwlu4b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 900 0 0 {name=CWLU5 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 660 870 0 1 {name=lcwlu5t lab=VPPWL}
+C {devices/lab_pin.sym} 660 930 0 1 {name=lcwlu5b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 900 0 0 {name=CWLU6 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 820 870 0 1 {name=lcwlu6t lab=VPPWL}
+C {devices/lab_pin.sym} 820 930 0 1 {name=lcwlu6b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 980 900 0 0 {name=CWLU7 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 980 870 0 1 {name=lcwlu7t lab=VPPWL}
+C {devices/lab_pin.sym} 980 930 0 1 {name=lcwlu7b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 900 0 0 {name=CWLU8 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 870 0 1 {name=lcwlu8t lab=VPPWL}
+C {devices/lab_pin.sym} 1140 930 0 1 {name=lcwlu8b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 900 0 0 {name=CWLU9 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 870 0 1 {name=lcwlu9t lab=VPPWL}
+C {devices/lab_pin.sym} 1300 930 0 1 {name=lcwlu9b lab=BOT}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 900 0 0 {name=CWLU10 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1460 870 0 1 {name=lcwlu10t lab=VPPWL}
+C {devices/lab_pin.sym} 1460 930 0 1 {name=lcwlu10b lab=BOT}
+T {VPPWL reservoir, 3 units of 4.6 um, 137 fF} 0 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1120 0 0 {name=CRSU1 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=lcrsu1t lab=VPPWL}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=lcrsu1b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 180 1120 0 0 {name=CRSU2 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 180 1090 0 1 {name=lcrsu2t lab=VPPWL}
+C {devices/lab_pin.sym} 180 1150 0 1 {name=lcrsu2b lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1120 0 0 {name=CRSU3 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 340 1090 0 1 {name=lcrsu3t lab=VPPWL}
+C {devices/lab_pin.sym} 340 1150 0 1 {name=lcrsu3b lab=VSS}
