@@ -155,7 +155,7 @@ C {devices/lab_pin.sym} 2100 60 0 1 {name=l85 lab=VDDH}
 C {devices/lab_pin.sym} 2060 90 0 0 {name=l86 lab=K2H}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l87 lab=DBH}
 C {devices/lab_pin.sym} 2100 90 0 1 {name=l88 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MND3 W=5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MND4 W=5 L=0.15 nf=1 mult=1
 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l89 lab=DBH}
 C {devices/lab_pin.sym} 2060 260 0 0 {name=l90 lab=B2}
