@@ -6,6 +6,8 @@ SHELL   := /bin/bash
 CORNER  ?= tt
 CONFIG  := signoff/tanboost.toml
 
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= $(PYTHON)
 LEAVES  := bitcell replica_cell shift_latch wl_booster cpl_booster row_switch row_decoder \
            precharge write_driver sense_amp timing_control periphery_pump
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,7 +16,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists stimuli test pattern snm wake write cpl pump column clean
+.PHONY: all netlists layout picture stimuli test pattern snm wake write cpl pump column clean
 
 all: netlists
 
@@ -35,6 +37,25 @@ $(NETLIST)/boost_core.spice: spice/boost_core.spice $(NETLIST)/wl_booster.spice 
 	cat $^ > $@
 
 # -----------------------------------------------------------------------------
+# Drawn boost core
+# -----------------------------------------------------------------------------
+# The drawing is rebuilt from its script every time, since Magic writes the
+# subcells beside it and a stale one would be read back.
+build/layout/boost_core.mag: layout/boost_core.tcl
+	rm -rf build/layout; mkdir -p build
+	$(MAGIC) layout/boost_core.tcl > build/magic_boost_core.log 2>&1 || { cat build/magic_boost_core.log; exit 1; }
+	@test -s $@ || { cat build/magic_boost_core.log; echo "no layout for boost_core"; exit 1; }
+
+layout: netlists build/layout/boost_core.mag
+	@signoff run signoff/boost_core.toml; status=$$?; \
+	  echo "--- boost_core rows"; cat build/signoff/boost_core/spec/table.md; exit $$status
+
+# Picture of the drawn core, generated and committed
+picture: build/layout/boost_core.mag
+	signoff extract signoff/boost_core.toml boost_core
+	$(PYTHON_EXE) layout/plot_layout.py build/extracted/boost_core.gds doc/boost_core_layout.png boost_core
+
+# -----------------------------------------------------------------------------
 # Bench stimuli, generated and committed
 # -----------------------------------------------------------------------------
 stimuli:
@@ -44,7 +65,7 @@ stimuli:
 # -----------------------------------------------------------------------------
 # Tests and sign-off
 # -----------------------------------------------------------------------------
-test: netlists
+test: netlists build/layout/boost_core.mag
 	$(PYTHON) -m unittest discover -s tests -t .
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "--- signoff/pending"; cat signoff/pending

@@ -162,6 +162,7 @@ set track_pitch 0.7
 set mim_wl      4.6
 set mim_cpl     6.32
 set links       {VSS VDD VDDH VPPCPL CPLSEL}
+set staged      0
 
 # Every coordinate below is in um; Magic gets internal units of 5 nm.
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
@@ -185,19 +186,39 @@ proc stack13 {x y} {
     via via2 $x $y
 }
 
-# Place a generated cell with its own origin at x y
+# Move an instance so that its own origin lands on x y
+proc origin {name x y} {
+    set def [instance list celldef $name]
+    lassign [cellname property $def FIXED_BBOX] fx1 fy1
+    lassign [instance list abutment $name] ax1 ay1
+    return [list [expr {[iu $x] - ($ax1 - $fx1)}] [expr {[iu $y] - ($ay1 - $fy1)}]]
+}
+
+# A move is sometimes dropped for the first few instances, so each one is
+# checked and repeated until the instance sits where it was meant to.
+proc put {name x y} {
+    for {set try 0} {$try < 4} {incr try} {
+        lassign [origin $name $x $y] dx dy
+        if {$dx == 0 && $dy == 0} { return }
+        select cell $name
+        if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
+        if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
+        select clear
+    }
+    error "$name could not be moved to $x $y"
+}
+
+# Place a generated cell with its own origin at x y. Each new cell is made on a spot of its own far from the drawing, since Magic
+# drops a copy that would land on an identical one.
 proc place {name x y type params} {
-    box 0 0 0 0
+    global staged
+    incr staged
+    set sx [iu [expr {-400.0 - 20.0 * $staged}]]
+    box $sx [iu -400.0] $sx [iu -400.0]
     magic::gencell sky130::$type $name {*}$params
+    put $name $x $y
     set def [instance list celldef $name]
     lassign [cellname property $def FIXED_BBOX] fx1 fy1 fx2 fy2
-    lassign [instance list abutment $name] ax1 ay1 ax2 ay2
-    set dx [expr {[iu $x] - ($ax1 - $fx1)}]
-    set dy [expr {[iu $y] - ($ay1 - $fy1)}]
-    select cell $name
-    if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
-    if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
-    select clear
     return [list [expr {$fy1 / 200.0}] [expr {$fy2 / 200.0}]]
 }
 
@@ -212,9 +233,14 @@ proc tap {channel net x y} {
 # -----------------------------------------------------------------------------
 proc fet {name model width d g s b left bottom} {
     global finger_max drop_near drop_far slot_edge channel
+    set width [expr {double($width)}]
     set nf [expr {int(ceil($width / $finger_max - 1e-9))}]
     while {abs(round($width / $nf * 100) - $width / $nf * 100) > 1e-6} { incr nf }
     set wf [expr {$width / $nf}]
+
+    # Widths written as 3.0 drew another device's cell from the generator, so
+    # each width goes in with no trailing zeros.
+    set wf [string trimright [string trimright [format %.3f $wf] 0] .]
     set h  [expr {$wf / 2.0}]
     set a  [expr {0.24 * $nf}]
     set p  [string match pfet* $model]
@@ -224,9 +250,7 @@ proc fet {name model width d g s b left bottom} {
     set params [list w $wf l 0.15 nf $nf guard 1 viagt 100]
     lassign [place $name $cx 0 sky130_fd_pr__$model $params] fy1 fy2
     set cy [expr {$bottom - $fy1}]
-    select cell $name
-    move n [iu $cy]
-    select clear
+    put $name $cx $cy
 
     set xs [expr {$cx - $a - $drop_near}]
     set xg [expr {$cx - $a - $drop_far}]
