@@ -358,7 +358,7 @@ proc wl_array {x0 oy} {
     set xv [expr {$x0 - 15.0}]
     set xs [expr {$x0 - 11.0}]
     set xb [expr {$x0 - 9.0}]
-    rect metal5 [expr {$xv - 0.8}] [expr {$oy - 0.8}] [expr {$x0 + 12 * $pitch}] [expr {$oy + 0.8}]
+    rect metal5 [expr {$xv - 0.9}] [expr {$oy - 0.9}] [expr {$x0 + 12 * $pitch + 0.17}] [expr {$oy + 0.9}]
     rect metal4 [expr {$xs - 0.2}] [expr {$strap_top - 0.25}] $last_r [expr {$strap_top + 0.25}]
     rect metal4 [expr {$xb - 0.2}] [expr {$strap_bot - 0.25}] $last_w [expr {$strap_bot + 0.25}]
     return [list [list VPPWL $xv metal5 $oy] [list VSS $xs metal4 $strap_top] [list xwl_BOT $xb metal4 $strap_bot]]
@@ -388,10 +388,10 @@ proc cpl_array {x0 y0} {
         set yhi [expr {$y0 + [lindex $rows end] * $py}]
         lassign [strip_x $x $s] sx1 sx2
         if {$c == 3} {
-            rect metal5 [expr {$x - 1.53}] [expr {$y_vpp - 0.8}] [expr {$x + 0.07}] $yhi
+            rect metal5 [expr {$x - 1.63}] [expr {$y_vpp - 0.9}] [expr {$x + 0.17}] [expr {$yhi + 0.9}]
             rect metal4 $sx1 $ylo $sx2 [expr {$y_b2 + 0.2}]
         } else {
-            rect metal5 [expr {$x - 1.53}] $ylo [expr {$x + 0.07}] [expr {$y_n1 + 0.8}]
+            rect metal5 [expr {$x - 1.63}] [expr {$ylo - 0.9}] [expr {$x + 0.17}] [expr {$y_n1 + 0.9}]
             rect metal4 $sx1 [expr {$y_b1 - 0.25}] $sx2 $yhi
         }
     }
@@ -402,8 +402,8 @@ proc cpl_array {x0 y0} {
     set xb2 [expr {$x0 - 12.0}]
     set xb1 [expr {$x0 - 10.0}]
     set right [expr {$x0 + 6 * $px + $s / 2.0 + 1.0}]
-    rect metal5 [expr {$xn - 0.8}] [expr {$y_n1 - 0.8}] [expr {$x0 + 6 * $px + 0.07}] [expr {$y_n1 + 0.8}]
-    rect metal5 [expr {$xv - 0.8}] [expr {$y_vpp - 0.8}] [expr {$x0 + 3 * $px + 0.07}] [expr {$y_vpp + 0.8}]
+    rect metal5 [expr {$xn - 0.9}] [expr {$y_n1 - 0.9}] [expr {$x0 + 6 * $px + 0.17}] [expr {$y_n1 + 0.9}]
+    rect metal5 [expr {$xv - 0.9}] [expr {$y_vpp - 0.9}] [expr {$x0 + 3 * $px + 0.17}] [expr {$y_vpp + 0.9}]
     rect metal4 [expr {$xb2 - 0.2}] [expr {$y_b2 - 0.2}] [lindex [strip_x [expr {$x0 + 3 * $px}] $s] 1] [expr {$y_b2 + 0.2}]
     rect metal4 [expr {$xb1 - 0.2}] [expr {$y_b1 - 0.25}] [lindex [strip_x [expr {$x0 + 6 * $px}] $s] 1] [expr {$y_b1 + 0.25}]
     return [list [list xcpl_N1 $xn metal5 $y_n1] [list VPPCPL $xv metal5 $y_vpp] \
@@ -431,13 +431,13 @@ proc track_y {channel net} {
 proc riser {channel net x layer ytop} {
     set yt [track_y $channel $net]
     if {$layer eq "metal5"} {
-        rect metal5 [expr {$x - 0.8}] [expr {$yt - 0.8}] [expr {$x + 0.8}] $ytop
+        rect metal5 [expr {$x - 0.9}] [expr {$yt - 0.9}] [expr {$x + 0.9}] $ytop
         via via4 $x $yt
     } else {
         rect metal4 [expr {$x - 0.2}] [expr {$yt - 0.3}] [expr {$x + 0.2}] $ytop
     }
     via via3 $x $yt
-    rect metal3 [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] [expr {$yt + 0.2}]
+    rect metal3 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
     via via2 $x $yt
     tap $channel $net $x ""
 }
@@ -509,7 +509,7 @@ foreach net $links {
     set ya [track_y a $net]
     set yb [track_y b $net]
     foreach {ch y} [list a $ya b $yb] {
-        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
         via via2 $x $y
         via via3 $x $y
         tap $ch $net $x ""
