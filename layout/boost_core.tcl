@@ -178,11 +178,17 @@ proc via {layer x y} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Via1 on a source or drain column, padded to enclose it
+proc column_via {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    via via1 $x $y
+}
+
 # Metal1 up to metal3 at one point, with pads that keep the via enclosures
 proc stack13 {x y} {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
     via via1 $x $y
-    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.215}] [expr {$x + 0.25}] [expr {$y + 0.215}]
     via via2 $x $y
 }
 
@@ -262,20 +268,20 @@ proc fet {name model width d g s b left bottom} {
     if {$nf == 1} {
         set ys $cy
         set yd $cy
-        via via1 $col0 $cy
-        via via1 [expr {$col0 + 0.48}] $cy
-        rect metal2 [expr {$xs - 0.2}] [expr {$cy - 0.15}] [expr {$col0 + 0.13}] [expr {$cy + 0.15}]
-        rect metal2 [expr {$col0 + 0.35}] [expr {$cy - 0.15}] [expr {$xd + 0.2}] [expr {$cy + 0.15}]
+        column_via $col0 $cy
+        column_via [expr {$col0 + 0.48}] $cy
+        rect metal2 [expr {$xs - 0.2}] [expr {$cy - 0.215}] [expr {$col0 + 0.13}] [expr {$cy + 0.215}]
+        rect metal2 [expr {$col0 + 0.35}] [expr {$cy - 0.215}] [expr {$xd + 0.2}] [expr {$cy + 0.215}]
     } else {
         set ys [expr {$cy + $h / 2.0}]
         set yd [expr {$cy - $h / 2.0}]
         set slast 0
         for {set k 0} {$k <= $nf} {incr k} {
             set xk [expr {$col0 + 0.48 * $k}]
-            if {$k % 2 == 0} { via via1 $xk $ys; set slast $xk } else { via via1 $xk $yd }
+            if {$k % 2 == 0} { column_via $xk $ys; set slast $xk } else { column_via $xk $yd }
         }
-        rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.15}] [expr {$slast + 0.13}] [expr {$ys + 0.15}]
-        rect metal2 [expr {$col0 + 0.35}] [expr {$yd - 0.15}] [expr {$xd + 0.2}] [expr {$yd + 0.15}]
+        rect metal2 [expr {$xs - 0.2}] [expr {$ys - 0.215}] [expr {$slast + 0.185}] [expr {$ys + 0.215}]
+        rect metal2 [expr {$col0 + 0.295}] [expr {$yd - 0.215}] [expr {$xd + 0.2}] [expr {$yd + 0.215}]
     }
     via via2 $xs $ys
     via via2 $xd $yd
