@@ -302,6 +302,13 @@ proc fet {name model width d g s b left bottom} {
     rect metal1 [expr {$xg - 0.2}] [expr {$cy + $h + [lindex $gband 0]}] [expr {$padlast + 0.145}] [expr {$cy + $h + [lindex $gband 1]}]
     stack13 $xg $yg
 
+    # The generator's bottom gate pads are under the metal1 minimum area.
+    set ybot [expr {$cy - $h - [lindex $gband 0]}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set xk [expr {$first + 0.48 * $k}]
+        rect metal1 [expr {$xk - 0.145}] [expr {$ybot - 0.295}] [expr {$xk + 0.145}] $ybot
+    }
+
     # body from the top side of the guard ring
     set yb [expr {$cy + $h + ([lindex $rband 0] + [lindex $rband 1]) / 2.0}]
     rect metal1 $cx [expr {$cy + $h + [lindex $rband 0]}] [expr {$xb + 0.2}] [expr {$cy + $h + [lindex $rband 1]}]
