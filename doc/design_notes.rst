@@ -815,6 +815,143 @@ pump still reaches 1.43 V unloaded at ss_cold. When the bench started with
 VDDH at 1.3 V at ss_cold, GO stayed low and the pump never ran again. This
 needs a look at the comparator's reset at ss_cold.
 
+2.41 Drawn boost core
+---------------------
+
+``layout/boost_core.tcl`` draws the core with Magic's device generators in
+two rows of devices (the WL booster with row 0's switch, and the CPL
+booster), each device in its own guard ring, wired through a metal2 channel
+of one track a net. Every booster MIM is an array of one unit repeated
+without ``m``: 13 units of 4.6 um in one row for the WL booster, with the
+reservoir's three units at places 4, 6 and 8 so that both capacitors share
+a centroid, and 7 by 7 units of 6.32 um for the CPL booster, with stage 2's
+five units in the middle of the centre column. No dummies are drawn. The
+capacitances moved by at most 3.7% (stage 2, 423.4 fF against 408.3 fF) and
+the cpl bench's peaks by at most 8 mV (schematic, ``signoff sim`` of
+23 December 2026, commits 061a252 and 15ad434).
+
+Failures met while drawing:
+
+1. Two devices of the CPL booster were both named MND3 (the kick-done stack
+   device and an inverter's NMOS), so one line of the netlist redefined the
+   other. The stack device is now MND4.
+2. Four WL-booster devices were never moved to their place in the row, so
+   their contacts landed on the guard rings and shorted VDDH to the
+   substrate. Each device is now made apart from the drawing and moved
+   until its origin is where its wiring expects it.
+3. Tcl's integer division drew 5 um devices 4 um wide. With the widths
+   passed as floats, the generator handed some devices another's cell
+   (``3.0`` against ``3``), which shorted five nets. Widths are now given
+   with no trailing zeros.
+4. Via and metal enclosures and minimum areas on metal1, metal3 and metal5
+   were short of the rules; the script now draws them to size.
+
+The drawn core matches its schematic in LVS, and the kit's KLayout deck
+finds no DRC error, but Magic's rules find 3,036 markers of one rule,
+capm.11 (MIM to unrelated metal3 under 1.34 um) inside the MIM arrays,
+which needs units that share their bottom plates or a wider pitch. The
+extracted core carries 2,472 fF of wiring, most of it in the long channel
+tracks. Its CPL peak is 1.379 V at ss_cold and 1.428 V at tt against the
+1.45 V floor, and 1.644 V at ff_hot (``core`` bench, two reads and a write
+of row 0 at VDDH 1.3 V, ``signoff run signoff/boost_core.toml`` of
+23 December 2026 on commit d9ec934, extracted), where the same bench on the
+schematic core gave 1.510 V at ss_cold and 1.537 V at tt (the cpl bench of
+commit 061a252). At ss_cold the extracted core's CPLRDY did not rise within
+the run (``signoff sim``, same commit). The core must be drawn again
+with short local wiring before the macro's benches can take its
+extraction, so ``signoff/tanboost.toml`` still simulates the schematic
+core.
+
+2.42 Latch enable too low at VDDH 1.2 V
+---------------------------------------
+
+The cpl bench with VDDH at 1.2 V (schematic, ``signoff sim`` of
+23 December 2026 on commit 9465221) found the input latches too slow at
+three corners. LE came from an nfet_01v8_lvt follower on VDD, gated from
+VDDH, and stopped near 0.58 V (0.55 V at ss_cold). The 2 um pfet_01v8 that
+was to finish it to VDD gave only a few microamperes at 0.8 V and nothing
+useful at ss_cold. With LE at that level the latches' LE legs are near
+their threshold, and a latch took about 5 ns to flip (scratch copies of the
+bench with the latch nodes saved):
+
+* tt: the write ended 19 ns after its edge and the CE latch had not flipped
+  to 0 at the next edge, so the idle cycle launched a read of row 0.
+* fs_cold: each access ended about 23 ns after its edge, LE opened 1.5 ns
+  before the next edge and the address latch had moved by 0.1 V, so the
+  read of row 15 read row 0 again and the write became a read.
+* ss_cold: the clamps released at 75 ns and the CE latch was still
+  flipping at the first access edge, so ARM rose 3 ns after the edge and
+  no read was launched.
+
+Attempts (scratch copies of the bench at VDDH 1.2 V):
+
+1. LE legs of the latch 4 um instead of 2 um and the finisher PMOS gated
+   from LEB, 4 um: the CE latch at ss_cold still took 5 ns (LE 0.55 V),
+   and fs_cold still lost the read of row 15. The leg at that gate level is
+   the limit, not the pull-ups.
+2. LE driven from VDDH by a 4 um pfet_01v8 gated from LEB, follower, LEK
+   keeper and LEN inverter removed, latches unchanged.
+
+Attempt 2 was made on a branch of the project (commit 29a3dcb) and is not in the macro yet: the whole-macro pattern with it was not run, and driving LE from VDDH adds an estimated 230 fC to each cycle's VDDH charge, about a fifth of the control's, which the power row at tt must be shown to carry. With LE at VDDH the latches flip in
+about 1 ns. At tt the idle cycle after the write no longer launches a read,
+and at fs_cold the read of row 15 and the write are launched at their edges.
+
+Figures of the cpl bench at VDDH 1.2 V (schematic, ``signoff sim`` of
+23 December 2026; before: commit 9465221, after: the branch commit 29a3dcb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - order_faults 2, errors 0, CPL peaks 1.533 V, 1.533 V, CPL minus WL
+       0.365 V, droop 74.8 mV
+     - order_faults 0, errors 0, CPL peaks 1.534 V, 1.534 V, CPL minus WL
+       0.366 V, droop 56.8 mV
+   * - ff_hot
+     - order_faults 0, errors 0 (bench notes)
+     - order_faults 0, errors 0, CPL peaks 1.728 V, 1.729 V, CPL minus WL
+       0.393 V, droop 81.9 mV
+   * - fs_cold
+     - read of row 15 not launched, no figures
+     - order_faults 0, errors 16, CPL peaks 1.528 V, 1.526 V, CPL minus WL
+       0.362 V, droop 46.5 mV
+   * - ss_cold
+     - first read not launched, no figures
+     - first read launched at its edge, but it never ends (WLEN high to the
+       end of the run), no figures
+
+2.43 Write drive too weak at fs_cold
+-----------------------------------
+
+With LE fixed, the write of row 0 at fs_cold ran but left the cells
+unwritten (16 errors): WDEN came from the same kind of nfet_01v8_lvt
+follower on VDD and reached only 0.55 V to 0.60 V, so the write drivers'
+pull-downs (nfet_01v8_lvt gated by WDEN) took BL0 only to 0.5 V during the
+WL pulse and the cell reached 0.29 V before falling back. The next change, not yet run, drives WDEN to VDDH by a 3 um
+pfet_01v8 gated from WDENB, without its follower, keeper and WDX inverter;
+WDEN moves only on writes.
+
+2.44 Read that never ends at ss_cold, VDDH 1.2 V
+------------------------------------------------
+
+With LE fixed, the first read at ss_cold launches at its edge (85 ns), but
+WLEN rises only 16 ns later, SAE fires at 108 ns and the access never
+ends: WLEN stays high and WL0 sits at VDD to the end of the run. This is
+still open; the control's chain on VDDH at 1.2 V at ss_cold is longer than
+the cycle (compare section 2.32), and the handshake that ends the access
+was not traced before the deadline.
+
+From the saved waves of that run: the CPL kick comes 5 ns after the edge,
+CPLRDY (on VDD) needs 11 ns to pass 0.76 V, the WL kick follows at 101 ns,
+and WLUP then pulses for only about 4 ns with a peak of 0.66 V before KWL
+falls at 108 ns. The WLUP shifter probably does not flip fully on so short
+and low a pulse, so the "WL booster at rest" event of section 2.22 is
+never armed, WLEN is never dropped and the CPL kick is never released.
+The next step is to check the WUP shifter's nodes in a scratch copy.
+
 3. Simulation time
 ==================
 
@@ -1035,3 +1172,71 @@ pre-driver widths and 150 um plate drivers held 1.262 V loaded at ss_cold
 but drew 100 uW at tt (scratch run). The pre-drivers therefore break design
 rule 8 (timed pull-ups on VDD sized at ss_cold), and the ss_cold rows stay
 open until the pump meets both corners.
+
+5. Crossings
+============
+
+``make crossings`` runs each block's bench once at the crossings of the
+specification's ranges: sf at 0 C, fs at 70 C, ff at 0.8 V and 70 C, ss at
+0.9 V and 0 C, and ss at 0.8 V and 0 C with high MIM capacitance and high
+resistance. The table gives the outcome of each (schematic, ``make
+crossings`` of 23 December 2026 on commit c9112d5, the cpl bench at
+VDDH 1.2 V, the mismatch benches with 40 samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - sf, 0 C
+     - fs, 70 C
+     - ff, 0.8 V, 70 C
+     - ss, 0.9 V, 0 C
+     - ss, 0 C, high MIM and res
+   * - pump (start, V)
+     - 0.285, missed
+     - 1.276
+     - 1.351
+     - 1.420
+     - 0.316, missed
+   * - column
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+     - 0 errors
+   * - cpl
+     - no CPL kick in the first read
+     - read of row 15 not launched
+     - peaks 1.548 V to 1.551 V, all rows met
+     - WLEN does not rise in the first read
+     - WLEN does not rise in the first read
+   * - write (worst flip, ns)
+     - 0, none missed
+     - 0.190, none missed
+     - 0.008, none missed
+     - 0, none missed
+     - 0, none missed
+   * - snm (mean - 3 sigma, mV)
+     - 290.1
+     - 440.5
+     - 337.8
+     - 442.1
+     - 398.9
+   * - sa_offset (sigma, mV)
+     - 10.60
+     - 10.56
+     - 10.56
+     - 10.94
+     - 10.58
+   * - pattern (bits wrong)
+     - 336, VDDH 0.74 V at the lowest edge
+     - 48, accesses overrun
+     - not finished when the run was read
+     - 64, accesses overrun, 223.9 uW
+     - 336, VDDH 0.80 V
+
+The pump fails to start at sf 0 C and at ss with high MIM for the reason
+of section 2.40, and the control misses its accesses at VDDH 1.2 V at
+every cold crossing, as at ss_cold and fs_cold (sections 2.35 and 2.42).
+These stay open in the pending list under the key ``crossings``.
+
