@@ -12,7 +12,7 @@ import numpy as np
 
 from measure import cpl, sequence
 from measure.raw import RawError
-from tests.waves import step, write_raw
+from tests.waves import environment, step, write_raw
 
 VDD = 0.8
 VDDH = 1.2
@@ -145,17 +145,9 @@ class Main(unittest.TestCase):
         if vectors is not None:
             write_raw(os.path.join(folder, "cpl.raw"), vectors, truncate)
         out = io.StringIO()
-        saved = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-        os.environ.update(SIGNOFF_DIR=folder, SIGNOFF_VDD=str(VDD))
-        try:
+        with environment(SIGNOFF_DIR=folder, SIGNOFF_VDD=str(VDD)):
             with redirect_stdout(out), redirect_stderr(io.StringIO()):
                 code = cpl.main([])
-        finally:
-            for name, value in saved.items():
-                if value is None:
-                    os.environ.pop(name, None)
-                else:
-                    os.environ[name] = value
         return code, out.getvalue().splitlines()
 
     def test_prints_every_read_peak_and_no_faults(self):

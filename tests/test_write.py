@@ -12,7 +12,7 @@ import numpy as np
 
 from measure import write
 from measure.raw import RawError
-from tests.waves import step, write_raw
+from tests.waves import environment, step, write_raw
 
 VDD = 0.8
 ONE, ZERO = write.WRITES[0][0], write.WRITES[1][0]
@@ -92,21 +92,9 @@ class Main(unittest.TestCase):
         if vectors is not None:
             write_raw(os.path.join(folder, "write.raw"), vectors, truncate)
         out = io.StringIO()
-        saved = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_VDD")}
-        os.environ["SIGNOFF_DIR"] = folder
-        if vdd is None:
-            os.environ.pop("SIGNOFF_VDD", None)
-        else:
-            os.environ["SIGNOFF_VDD"] = vdd
-        try:
+        with environment(SIGNOFF_DIR=folder, SIGNOFF_VDD=vdd):
             with redirect_stdout(out), redirect_stderr(io.StringIO()):
                 code = write.main()
-        finally:
-            for name, value in saved.items():
-                if value is None:
-                    os.environ.pop(name, None)
-                else:
-                    os.environ[name] = value
         lines = [line for line in out.getvalue().splitlines() if not line.startswith("*")]
         return code, dict(line.split(" = ") for line in lines)
 

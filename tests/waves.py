@@ -2,6 +2,9 @@
 # waves.py  synthetic waveforms and raw files for the measurement tests
 # =============================================================================
 
+import os
+from contextlib import contextmanager
+
 import numpy as np
 
 
@@ -39,3 +42,23 @@ def step(time, instants, levels, start_level, rise=100e-12):
         after = time >= instant
         wave[after] = previous + (level - previous) * ramp[after]
     return wave
+
+
+@contextmanager
+def environment(**values):
+    """Set (or, for None, remove) environment variables for a block, then
+    restore them."""
+    saved = {name: os.environ.get(name) for name in values}
+    for name, value in values.items():
+        if value is None:
+            os.environ.pop(name, None)
+        else:
+            os.environ[name] = value
+    try:
+        yield
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value

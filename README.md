@@ -129,7 +129,14 @@ configuration in `signoff/`) run with:
 
 `make snm`, `make wake`, `make write`, `make cpl`, `make pump` and
 `make column` run the other benches at one corner (`CORNER=ss_cold` and so
-on), each printing its table. `make stimuli` regenerates the committed
-stimulus files of the pattern and wake benches from `measure/`. `.ci/run`
-installs what is missing, builds every netlist from source and runs
-`make test`.
+on), each printing its table. `make layout` draws the boost core with Magic
+from `layout/boost_core.tcl`, runs `signoff run signoff/boost_core.toml`
+(DRC, LVS, extraction and the core's own row) and prints the core's table.
+`make picture` regenerates `doc/boost_core_layout.png` from the drawing.
+`make crossings` runs each block's bench at the crossings of the ranges
+(sf at 0 C, fs at 70 C, ff at 0.8 V and 70 C, ss at 0.9 V and 0 C, and ss
+with high MIM and resistance), outside CI, and prints every table.
+
+`make stimuli` regenerates the committed stimulus files of the pattern, wake
+and cpl benches from `measure/`. `.ci/run` installs what is missing, builds
+every netlist and the drawn core from source and runs `make test`.
