@@ -71,43 +71,64 @@ the falling edge, and load each Q with 10 fF and an inverter.
 ## 3. Results
 
 The table below is `spec/table.md` of the sign-off run of 23 December 2026
-on commit df26925 (`signoff run signoff/tanboost.toml`, 22.7 minutes and
-132 CPU minutes on eight cores). Every figure comes from the schematic
-netlists with estimated wire loads; nothing is drawn or extracted yet,
-although several rows name the extracted core as their target. The run
-ended SIGNOFF OPEN: each missed row is listed in `signoff/pending` with its
-best figure and the reason. The whole macro writes and reads the pattern
-with no errors at tt, ff_hot and sf_hot. At ss_cold the periphery pump does
-not start, and at fs_cold VDDH sags to 0.96 V, so the accesses overrun their
-cycle at both corners; the rows that follow from them are open.
+on commit d9ec934 (`signoff run signoff/tanboost.toml`, 35.4 minutes and
+215 CPU minutes on eight cores, with the crossings run sharing the
+machine). Every figure comes from the schematic netlists with estimated
+wire loads: the macro's benches do not yet take the drawn core, although
+several rows name the extracted core as their target. The run ended SIGNOFF
+FAIL on two items that the pending list did not yet hold (the two new wake
+rows at ss_cold and the planted cpl fault), which `signoff/pending` now
+lists with every other missed row, its best figure and the reason. The
+whole macro writes and reads the pattern with no errors at tt, ff_hot and
+sf_hot. At ss_cold the periphery pump does not start, and at fs_cold the
+control's input latches miss their edges once the accesses run late, so
+the rows that follow from them are open (design notes 2.32, 2.40 and 2.42).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | March and 1011001010 pairs, bit errors, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | March and 1011001010 pairs, bit errors, extracted core | at most 0 | 336 | bits | ss_cold | 0 | 336 | missed on the schematic |
-| Highest node voltage over the pattern | at most 1.9 | 1.7565 | V | ff_hot | 1.3283 | 1.7565 | met on the schematic |
-| Read clock edge to valid data out, extracted core | at most 12 | 25 | ns | ss_cold | 3.8958 | 25 | missed on the schematic |
-| Boosted read SNM, mean minus 3 sigma of 40 samples, schematic cell at the extracted boosters' levels | at least 150 | 282.06 | mV | sf_hot, 3sigma of 40 samples | 282.06 | 584.96 | met on the schematic |
-| Cell flip after the wordline reaches 90%, every one of 40 samples | at most 4 | 0.20765 | ns | fs_cold sample 26 | 0 | 0.20765 | met on the schematic |
-| Cell power line peak, extracted core, 0.9 V fast hot | at most 1.9 | 1.7297 | V | ff_hot | 1.7297 | 1.7297 | met on the schematic |
-| Cell power line peak, extracted core, 0.8 V slow cold | at least 1.45 | 1.5103 | V | ss_cold | 1.5103 | 1.5103 | met on the schematic |
+| Highest node voltage over the pattern | at most 1.9 | 1.7956 | V | ff_hot | 1.5017 | 1.7956 | met on the schematic |
+| Read clock edge to valid data out, extracted core | at most 12 | 25 | ns | ss_cold | 3.8848 | 25 | missed on the schematic |
+| Boosted read SNM, mean minus 3 sigma of 40 samples, schematic cell at the extracted boosters' levels | at least 150 | 271.57 | mV | sf_hot, 3sigma of 40 samples | 271.57 | 610.5 | met on the schematic |
+| Cell flip after the wordline reaches 90%, every one of 40 samples | at most 4 | 0.32812 | ns | fs_cold sample 4 | 0 | 0.32812 | met on the schematic |
+| Cell power line peak, extracted core, 0.9 V fast hot | at most 1.9 | 1.7297 | V | ff_hot | 1.7283 | 1.7297 | met on the schematic |
+| Cell power line peak, extracted core, 0.8 V slow cold | at least 1.45 |  | V |  |  |  | not measured |
 | Sleep release to the first correct read | at most 100 | 100.09 | ns | ss_cold | 78.796 | 100.09 | missed on the schematic |
-| Bits lost over sleep and wake | at most 0 | 164 | bits | ss_cold | 0 | 164 | missed on the schematic |
-| Supply power while running the march | at most 200 | 177.94 | uW | tt | 177.94 | 177.94 | met on the schematic |
+| Bits lost over sleep and wake | at most 0 | 197 | bits | ss_cold | 0 | 197 | missed on the schematic |
+| Supply power while running the march | at most 200 | 177.92 | uW | tt | 177.92 | 177.92 | met on the schematic |
 | Model access time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Supply current asleep | at most 1 | 3.1376 | uA | ff_hot | 3.1376 | 3.1376 | missed on the schematic (stretch) |
-| March and 1011001010 pairs at 0.75 V | at most 0 | 304 | bits | tt vdd=0.75 | 304 | 304 | missed on the schematic (stretch) |
-| Least CPL minus WL while WL is above VDD/2 on a read | at least 0.1 | 0.33219 | V | fs_cold | 0.33219 | 0.37752 | met on the schematic |
-| Deepest dip of a boosted node below VDD at restore | at most 100 | 74.824 | mV | ss_cold | 42.622 | 74.824 | met on the schematic |
-| Shortest write WL pulse after it reaches 90% | at least 5 | 0 | ns | ss_cold | 0 | 6.5291 | missed on the schematic |
-| Least bitline differential at sense enable | at least 120 | 0 | mV | ss_cold | 0 | 974.04 | missed on the schematic |
+| Supply current asleep | at most 1 | 3.137 | uA | ff_hot | 3.137 | 3.137 | missed on the schematic (stretch) |
+| March and 1011001010 pairs at 0.75 V | at most 0 | 336 | bits | tt vdd=0.75 | 336 | 336 | missed on the schematic (stretch) |
+| Least CPL minus WL while WL is above VDD/2 on a read | at least 0.1 |  | V |  |  |  | not measured |
+| Ordering faults over two reads and a write run by the control at VDDH 1.2 V | at most 0 |  | faults |  |  |  | not measured |
+| Deepest dip of a boosted node below VDD at restore | at most 100 |  | mV |  |  |  | not measured |
+| Shortest write WL pulse after it reaches 90% | at least 5 | 0 | ns | ss_cold | 0 | 6.6479 | missed on the schematic |
+| Writes where the cell did not hold the opposite value as the WL rose, or the written one at the end | at most 0 | 0 | writes | tt sample 1 | 0 | 0 | met on the schematic |
+| Least bitline differential at sense enable | at least 120 | 0 | mV | ss_cold | 0 | 973.26 | missed on the schematic |
 | StrongARM offset sigma, the 15 mV that the sense margin assumes | at most 15 | 10.556 | mV | tt, sigma of 40 samples | 10.556 | 10.556 | met on the schematic |
-| Ordering faults over the pattern: two WLs high, a WL out of its cycle, precharge on under a WL, CPL under WL + 0.1 V | at most 0 | 441 | faults | ss_cold | 0 | 441 | missed on the schematic |
-| Ordering faults over sleep and wake | at most 0 | 39 | faults | ss_cold | 0 | 39 | missed on the schematic |
-| Lowest VDDH at a rising clock edge of the pattern | at least 1.2 | 0.80073 | V | ss_cold | 0.80073 | 1.5201 | missed on the schematic |
-| Least time from both boosters at rest to the next rising edge | at least 2 | 0 | ns | ss_cold | 0 | 16.134 | missed on the schematic |
+| Ordering faults over the pattern: two WLs high, a WL out of its cycle, precharge on under a WL, CPL under WL + 0.1 V | at most 0 | 442 | faults | ss_cold | 0 | 442 | missed on the schematic |
+| Ordering faults over sleep and wake | at most 0 | 81 | faults | fs_cold | 0 | 81 | missed on the schematic |
+| Lowest VDDH at a rising clock edge of the pattern | at least 1.2 | 0.80073 | V | ss_cold | 0.80073 | 1.521 | missed on the schematic |
+| Least time from both boosters at rest to the next rising edge | at least 2 | 0 | ns | ss_cold | 0 | 16.013 | missed on the schematic |
 | VDDH at the third rising edge after the release, full load, pump alone | at least 1.1 | 0.36811 | V | ss_cold | 0.36811 | 1.5073 | missed on the schematic |
 | Wrong reads or writes of one column at its bitline load | at most 0 | 0 | accesses | tt | 0 | 0 | met on the schematic |
+| Lowest VDDH at the edge of the first access after a release | at least 1.1 | 0.57043 | V | ss_cold | 0.57043 | 1.4672 | missed on the schematic |
+| Second counted edge after a release to the clamps' release | at most 10 | 25 | ns | ss_cold | 0.4007 | 25 | missed on the schematic |
+
+The drawn boost core (`layout/boost_core.tcl`, picture below) matches its
+schematic in LVS and passes the kit's KLayout DRC deck, with 3,036 Magic
+markers of one MIM spacing rule open. Its own row, from `signoff run
+signoff/boost_core.toml` on the same commit (extracted layout), is below.
+The first drawing's long wiring costs about 100 mV of CPL peak, so the
+floor is missed at tt and ss_cold.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| CPL peak of a read kick of row 0, drawn core alone | at most 1.9 | 1.6443 | V | ff_hot | 1.4279 | 1.6443 | met |
+| CPL peak of a read kick of row 0, drawn core alone | at least 1.45 | 1.379 | V | ss_cold | 1.379 | 1.4279 | missed |
+
+![Drawn boost core](doc/boost_core_layout.png)
 
 ## 4. Use
 
