@@ -164,8 +164,9 @@ the last column says so, and the item is in the pending list.
      - Plates fall with the precharge switches off, and the switches close
        once the plates are below about 0.15 V. This departs from rule 5 and
        the schematics give the reason.
-     - ``restore_droop`` at every corner. The crossing run is outside CI and
-       not yet recorded (pending).
+     - ``restore_droop`` at every corner. In ``make crossings`` (design notes
+       section 5) the control at VDDH 1.2 V gave no kick at sf 0 C, so the
+       droop there is not measured yet (pending, ``crossings``).
    * - R14
      - A stale CPLRDY launched the next WL kick before the CPL was boosted.
      - serious

@@ -76,8 +76,8 @@ on commit d9ec934 (`signoff run signoff/tanboost.toml`, 35.4 minutes and
 machine). Every figure comes from the schematic netlists with estimated
 wire loads: the macro's benches do not yet take the drawn core, although
 several rows name the extracted core as their target. The run ended SIGNOFF
-FAIL on two items that the pending list did not yet hold (the two new wake
-rows at ss_cold and the planted cpl fault), which `signoff/pending` now
+FAIL on three items that the pending list did not yet hold (the two new
+wake rows at ss_cold and the planted cpl fault), which `signoff/pending` now
 lists with every other missed row, its best figure and the reason. The
 whole macro writes and reads the pattern with no errors at tt, ff_hot and
 sf_hot. At ss_cold the periphery pump does not start, and at fs_cold the
