@@ -1065,16 +1065,18 @@ The runs that led to this budget were:
 -------------------------------
 
 The sign-off run of 23 December 2026 on commit d9ec934 took 215 CPU
-minutes (12,623 s user and 236 s system) and 35.4 minutes on eight cores,
-over the 200 CPU minutes that a two-core machine allows within CI's
-120 minutes. The crossings run (section 5) and a whole-macro scratch run
+minutes (12,623 s user and 236 s system) and 35.4 minutes on eight cores.
+The crossings run (section 5) and a whole-macro scratch run
 shared the machine for its first half, so the wall minutes of each bench
 below, taken from its run folders, are upper bounds of its CPU. The
 pattern gave 21.2 (tt), 8.7 (ss_cold), 23.7 (ff_hot), 18.1 (fs_cold),
 21.4 (sf_hot) and 13.1 (tt at 0.75 V), 106 in all; the wake bench 59,
 10 to 15 a corner with its new cases; snm 21 and write 22 for their 40
-samples at each corner; cpl, pump, column and sa_offset 12 together. The
-budget is not met. The next cuts are the pattern at ss_cold and fs_cold,
+samples at each corner; cpl, pump, column and sa_offset 12 together.
+``.ci/run`` on a clean clone of commit f119546 with an empty HOME, on the
+machine alone, then took 1,797 s and 179 CPU minutes (10,532 s user and
+214 s system) and ended SIGNOFF OPEN for both configurations, so the
+budget is met with 21 CPU minutes to spare. The next cuts are the pattern at ss_cold and fs_cold,
 which still run a macro that overruns its cycles, and the wake bench's
 time step through its longer idle stretches.
 

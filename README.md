@@ -73,7 +73,8 @@ the falling edge, and load each Q with 10 fF and an inverter.
 The table below is `spec/table.md` of the sign-off run of 23 December 2026
 on commit d9ec934 (`signoff run signoff/tanboost.toml`, 35.4 minutes and
 215 CPU minutes on eight cores, with the crossings run sharing the
-machine). Every figure comes from the schematic netlists with estimated
+machine; `.ci/run` on a clean clone of f119546 then took 30 minutes and
+179 CPU minutes on the machine alone). Every figure comes from the schematic netlists with estimated
 wire loads: the macro's benches do not yet take the drawn core, although
 several rows name the extracted core as their target. The run ended SIGNOFF
 FAIL on three items that the pending list did not yet hold (the two new
