@@ -155,24 +155,12 @@ C {devices/lab_pin.sym} 1260 360 0 1 {name=l88 lab=LE1_1}
 C {devices/lab_pin.sym} 1220 390 0 0 {name=l89 lab=CLAMPHB}
 C {devices/lab_pin.sym} 1260 390 0 1 {name=l90 lab=VSS}
 C {devices/lab_pin.sym} 1260 420 0 1 {name=l91 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -800 0 0 {name=MPLE21 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -770 0 1 {name=l92 lab=LEN}
-C {devices/lab_pin.sym} 1640 -800 0 0 {name=l93 lab=LEB}
-C {devices/lab_pin.sym} 1680 -800 0 1 {name=l94 lab=VDDH}
-C {devices/lab_pin.sym} 1680 -830 0 1 {name=l95 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 -630 0 0 {name=MNLE21 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -660 0 1 {name=l96 lab=LEN}
-C {devices/lab_pin.sym} 1640 -630 0 0 {name=l97 lab=LEB}
-C {devices/lab_pin.sym} 1680 -630 0 1 {name=l98 lab=VSS}
-C {devices/lab_pin.sym} 1680 -600 0 1 {name=l99 lab=VSS}
-T {LE swings from VDD, so 21 latches' gates are not charged by the pump} 1640 -540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -460 0 0 {name=MNLEF W=6 L=0.15 nf=1 mult=1
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -490 0 1 {name=l100 lab=VDD}
-C {devices/lab_pin.sym} 1640 -460 0 0 {name=l101 lab=LEN}
-C {devices/lab_pin.sym} 1680 -460 0 1 {name=l102 lab=VSS}
+T {LE driven to VDDH, since a latch leg gated near its threshold takes 5 ns} 1640 -540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 -460 0 0 {name=MPLE W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 -490 0 1 {name=l100 lab=VDDH}
+C {devices/lab_pin.sym} 1640 -460 0 0 {name=l101 lab=LEB}
+C {devices/lab_pin.sym} 1680 -460 0 1 {name=l102 lab=VDDH}
 C {devices/lab_pin.sym} 1680 -430 0 1 {name=l103 lab=LE}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 -290 0 0 {name=MNLED W=3 L=0.15 nf=1 mult=1
 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -180,25 +168,6 @@ C {devices/lab_pin.sym} 1680 -320 0 1 {name=l104 lab=LE}
 C {devices/lab_pin.sym} 1640 -290 0 0 {name=l105 lab=LEB}
 C {devices/lab_pin.sym} 1680 -290 0 1 {name=l106 lab=VSS}
 C {devices/lab_pin.sym} 1680 -260 0 1 {name=l107 lab=VSS}
-T {keeper finishes LE to VDD; no PMOS is gated from VDDH, which is 0 V asleep} 1640 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -120 0 0 {name=MPLK1 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 -90 0 1 {name=l108 lab=LEK}
-C {devices/lab_pin.sym} 1640 -120 0 0 {name=l109 lab=LE}
-C {devices/lab_pin.sym} 1680 -120 0 1 {name=l110 lab=VDD}
-C {devices/lab_pin.sym} 1680 -150 0 1 {name=l111 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 50 0 0 {name=MNLK1 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1680 20 0 1 {name=l112 lab=LEK}
-C {devices/lab_pin.sym} 1640 50 0 0 {name=l113 lab=LE}
-C {devices/lab_pin.sym} 1680 50 0 1 {name=l114 lab=VSS}
-C {devices/lab_pin.sym} 1680 80 0 1 {name=l115 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 220 0 0 {name=MPLEK W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 250 0 1 {name=l116 lab=LE}
-C {devices/lab_pin.sym} 1640 220 0 0 {name=l117 lab=LEK}
-C {devices/lab_pin.sym} 1680 220 0 1 {name=l118 lab=VDD}
-C {devices/lab_pin.sym} 1680 190 0 1 {name=l119 lab=VDD}
 T {held low while clamped, also after VDDH has decayed} 1640 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1660 390 0 0 {name=MNLEC W=2 L=0.15 nf=1 mult=1
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
