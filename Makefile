@@ -16,7 +16,7 @@ NETLIST := build/netlist
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc \
            --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists layout picture stimuli test pattern snm wake write cpl pump column crossings clean
+.PHONY: all netlists layout picture stimuli test pattern snm wake write cpl pump column crossings long_sleep clean
 
 all: netlists
 
@@ -98,6 +98,12 @@ crossings: netlists
 	  || status=1; \
 	for run in $(CROSSING_RUNS); do echo "### $$run"; cat build/crossings/$$run/spec/table.md || status=1; done; \
 	exit $$status
+
+# A sleep of 100 ms on leakage alone at ss_cold, against the wake bench's
+# bleed switches
+long_sleep: netlists
+	signoff sim crossings/crossings.toml long_sleep --corner ss_cold -j 1 --out build/sim/long_sleep_ss_cold
+	@cat build/sim/long_sleep_ss_cold/spec/table.md
 
 clean:
 	rm -rf build
