@@ -1192,6 +1192,58 @@ but drew 100 uW at tt (scratch run). The pre-drivers therefore break design
 rule 8 (timed pull-ups on VDD sized at ss_cold), and the ss_cold rows stay
 open until the pump meets both corners.
 
+4.3 Sleep on leakage alone
+--------------------------
+
+The wake bench pulls VDDH, the replica bitline and every bitline to ground
+through bleed switches before its second and third releases, in place of
+the leakage of a sleep between frames. ``make long_sleep`` runs the macro
+asleep for 100 ms at ss_cold on leakage alone, with the clock stopped,
+VDDH starting at 1.35 V and the bitlines at VDD (``long_sleep`` bench,
+schematic, ``signoff sim`` of 23 December 2026 on commit 54eafe1). The levels along that
+sleep are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - 1 us
+     - 100 us
+     - 1 ms
+     - 10 ms
+     - 100 ms
+   * - VDDH, V
+     - 0.853
+     - 0.001
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Replica bitline, V
+     -
+     -
+     - 0.331
+     - 0.096
+     - 0.096
+   * - BL0, V
+     -
+     -
+     - 0.474
+     - 0.217
+     - 0.217
+   * - Supply current, uA
+     -
+     -
+     - 0.094
+     - 0.094
+     - 0.078
+
+VDDH reaches the bled state within 100 us. The bitlines and the replica
+bitline settle at 0.22 V and 0.10 V, where the cells' leakage into them
+balances, and never reach ground, so the bench's bled state is the deeper
+of the two and the first release (no bleed, bitlines at VDD) brackets the
+other side. The clamps stayed at VDD, WL0 at 0 V, and the two watched cells
+kept 0.80 V across their nodes through the sleep.
+
 5. Crossings
 ============
 

@@ -262,8 +262,11 @@ the last column says so, and the item is in the pending list.
    * - M10
      - The wake bench discharges internal nodes through ideal switches.
      - minor
-     - The bench says what they stand for.
-     - The long-sleep run at ss_cold is not done yet (pending).
+     - The bench says what they stand for. A 100 ms sleep at ss_cold on
+       leakage alone takes VDDH to the bled state within 100 us, and leaves
+       the bitlines at 0.22 V and the replica bitline at 0.10 V, above the
+       bled 0 V (design notes 4.3).
+     - ``make long_sleep``, outside CI.
    * - M11
      - The bitcell writes only with the WL boost.
      - minor
