@@ -892,12 +892,13 @@ Attempts (scratch copies of the bench at VDDH 1.2 V):
 2. LE driven from VDDH by a 4 um pfet_01v8 gated from LEB, follower, LEK
    keeper and LEN inverter removed, latches unchanged.
 
-Attempt 2 was made on a branch of the project (commit 29a3dcb) and is not in the macro yet: the whole-macro pattern with it was not run, and driving LE from VDDH adds an estimated 230 fC to each cycle's VDDH charge, about a fifth of the control's, which the power row at tt must be shown to carry. With LE at VDDH the latches flip in
-about 1 ns. At tt the idle cycle after the write no longer launches a read,
+Attempt 2 is in the macro from commit 18358ff. With LE at VDDH the
+latches flip in about 1 ns. At tt the idle cycle after the write no longer launches a read,
 and at fs_cold the read of row 15 and the write are launched at their edges.
 
 Figures of the cpl bench at VDDH 1.2 V (schematic, ``signoff sim`` of
-23 December 2026; before: commit 9465221, after: the branch commit 29a3dcb):
+23 December 2026; before: commit 9465221, after: commit 18358ff, which
+also carries the WDEN change of section 2.43):
 
 .. list-table::
    :header-rows: 1
@@ -909,15 +910,16 @@ Figures of the cpl bench at VDDH 1.2 V (schematic, ``signoff sim`` of
      - order_faults 2, errors 0, CPL peaks 1.533 V, 1.533 V, CPL minus WL
        0.365 V, droop 74.8 mV
      - order_faults 0, errors 0, CPL peaks 1.534 V, 1.534 V, CPL minus WL
-       0.366 V, droop 56.8 mV
+       0.370 V, droop 60.7 mV
    * - ff_hot
      - order_faults 0, errors 0 (bench notes)
      - order_faults 0, errors 0, CPL peaks 1.728 V, 1.729 V, CPL minus WL
-       0.393 V, droop 81.9 mV
+       0.393 V, droop 81.9 mV (branch commit 29a3dcb, before the WDEN
+       change)
    * - fs_cold
      - read of row 15 not launched, no figures
-     - order_faults 0, errors 16, CPL peaks 1.528 V, 1.526 V, CPL minus WL
-       0.362 V, droop 46.5 mV
+     - order_faults 0, errors 0, CPL peaks 1.528 V, 1.525 V, CPL minus WL
+       0.366 V, droop 47.2 mV
    * - ss_cold
      - first read not launched, no figures
      - first read launched at its edge, but it never ends (WLEN high to the
@@ -930,9 +932,19 @@ With LE fixed, the write of row 0 at fs_cold ran but left the cells
 unwritten (16 errors): WDEN came from the same kind of nfet_01v8_lvt
 follower on VDD and reached only 0.55 V to 0.60 V, so the write drivers'
 pull-downs (nfet_01v8_lvt gated by WDEN) took BL0 only to 0.5 V during the
-WL pulse and the cell reached 0.29 V before falling back. The next change, not yet run, drives WDEN to VDDH by a 3 um
-pfet_01v8 gated from WDENB, without its follower, keeper and WDX inverter;
-WDEN moves only on writes.
+WL pulse and the cell reached 0.29 V before falling back. WDEN is now
+driven to VDDH by a 3 um pfet_01v8 gated from WDENB, without its follower,
+keeper and WDX inverter, and the write of row 0 at fs_cold leaves no error
+(table of section 2.42).
+
+Both changes go against the plan's wish that the gate charge of wide
+drivers comes from VDD, because a follower on VDD cannot lift a gate past
+about 0.6 V at the cold corners. LE moves every cycle and WDEN only on
+writes. The pattern at tt with both (schematic, ``signoff sim`` of
+23 December 2026 on commit 18358ff) gave 0 errors, 180.8 uW against
+177.9 uW before (commit d9ec934), an access of 9.60 ns against 9.07 ns, and
+a lowest VDDH at an edge of 1.165 V against 1.19 V, so the added charge
+costs 2.9 uW and lowers VDDH by about 25 mV at tt.
 
 2.44 Read that never ends at ss_cold, VDDH 1.2 V
 ------------------------------------------------
@@ -1119,7 +1131,8 @@ The control dominates. About 40% of its charge is the global nets that
 it drives on VDDH (SAE, PRE, CPLSEL, WLEN, DEC_EN and the kicks) and the
 rest is its own logic, measured with those nets unloaded in a scratch bench
 of the control (650 fC a read). The latch enable and WDEN, which only VDD
-gates take, were moved to VDD; CPLSEL and WLEN cannot move, because the
+gates take, were moved to VDD at that time, and later back to VDDH
+(sections 2.42 and 2.43); CPLSEL and WLEN cannot move, because the
 row switches' NAND gates on the boosted rails need an input above VDD to
 stay off while the rail is boosted, and SAE gates the StrongARM's VDDH
 reset devices. The same run drew 175 uW over the march, of which the pump
