@@ -3,7 +3,7 @@
 # =============================================================================
 
 # -----------------------------------------------------------------------------
-# Devices, row A (WL booster and row 0 switch) and row B (CPL booster)
+# Devices of the WL booster with row 0 switch, and of the CPL booster
 # -----------------------------------------------------------------------------
 # name  model  W  drain  gate  source  body, in the order of the netlists
 set devices(a) {
@@ -152,17 +152,68 @@ set devices(b) {
 }
 
 # -----------------------------------------------------------------------------
+# Floorplan, top row first
+# -----------------------------------------------------------------------------
+# Each row has three columns, CPL booster, row 0 switch and WL booster, and
+# a column starts at the same x in every row. The top row holds every device on N1, VPPCPL and
+# VPPWL, so the boosted nets stay within a few um of their top plates.
+set plan {
+    {{xcpl_MSA xcpl_MSB xcpl_MPRE1 xcpl_MQ1A xcpl_MCS xcpl_MPRE2 xcpl_MQ2A xcpl_MRC1
+      xcpl_MRC3}
+     {xrow0_MP1 xrow0_MP2 xrow0_MP3 xrow0_MN4 xrow0_MC1 xrow0_MC2 xrow0_MP6 xrow0_MP7
+      xrow0_MW1}
+     {xwl_MPG1 xwl_MPRE}}
+    {{xcpl_MSC xcpl_MSE xcpl_MSF xcpl_MSD xcpl_MSD2 xcpl_MSG xcpl_MSG2 xcpl_MQ1B
+      xcpl_MQ1E xcpl_MQ1C xcpl_MQ1D xcpl_MQ2B xcpl_MQ2E xcpl_MQ2C xcpl_MQ2D}
+     {xrow0_MN1 xrow0_MN2 xrow0_MN3 xrow0_MN5 xrow0_MN6 xrow0_MN7 xrow0_MW2 xrow0_MO1
+      xrow0_MO2 xrow0_MO3 xrow0_MF xrow0_MW3}
+     {xwl_MPG2 xwl_MPG5 xwl_MPG3 xwl_MPG4 xwl_MUB1 xwl_MUB2 xwl_MUB3 xwl_MU1 xwl_MU1F
+      xwl_MU2 xwl_MU3}}
+    {{xcpl_MG1A xcpl_MG1B xcpl_MG1C xcpl_MK1 xcpl_MF1 xcpl_MR1 xcpl_MRK1 xcpl_MHB1
+      xcpl_MHB2 xcpl_MRK2 xcpl_MR2 xcpl_MF2 xcpl_MK2 xcpl_MG2A xcpl_MG2B xcpl_MG2C}
+     {}
+     {xwl_MKG1 xwl_MKG2 xwl_MKG3 xwl_MPK xwl_MFK xwl_MNR xwl_MNK}}
+    {{xcpl_MPH1 xcpl_MNH1 xcpl_MPH2 xcpl_MNH2 xcpl_MPN xcpl_MNN xcpl_MRP0 xcpl_MRPK
+      xcpl_MRN1 xcpl_MRN2 xcpl_MRC4 xcpl_MPE3 xcpl_MNE3 xcpl_MPE4 xcpl_MNE4 xcpl_MPE5
+      xcpl_MNE5 xcpl_MPE6 xcpl_MNE6 xcpl_MPE7 xcpl_MNE7}
+     {}
+     {xwl_MPD1 xwl_MND2 xwl_MND1 xwl_MPD3 xwl_MND3 xwl_MPX1 xwl_MPX2 xwl_MNX1 xwl_MNX2}}
+    {{xcpl_MPD1 xcpl_MND4 xcpl_MND2 xcpl_MND1 xcpl_MPD3 xcpl_MND3 xcpl_MPX1 xcpl_MPX2
+      xcpl_MPX3 xcpl_MNX1 xcpl_MNX2 xcpl_MNX3 xcpl_MUB1 xcpl_MUB2 xcpl_MUB3 xcpl_MU1
+      xcpl_MU1F xcpl_MU2 xcpl_MU3}
+     {}
+     {xwl_MPH1 xwl_MNH1 xwl_MPH2 xwl_MNH2 xwl_MPH3 xwl_MNH3 xwl_MPH4 xwl_MNH4 xwl_MPN
+      xwl_MNN}}
+}
+
+# boosted nets take the tracks nearest their row
+set boosted {xcpl_N1 VPPCPL VPPWL CPL0 WL0 xcpl_PG1 xcpl_PG2 xcpl_GC xcpl_GCB xwl_PG
+             xrow0_CGB xrow0_CG xrow0_WGB}
+
+# -----------------------------------------------------------------------------
 # Drawing rules of this script, in um
 # -----------------------------------------------------------------------------
+set left        10.0
 set finger_max  4.0
 set drop_near   1.1
 set drop_far    1.8
 set slot_edge   0.45
 set track_pitch 0.7
-set mim_wl      4.6
-set mim_cpl     6.32
-set links       {VSS VDD VDDH VPPCPL CPLSEL}
+set track_gap   0.4
+set row_gap     1.5
+set column_gap  1.0
+set pad_clear   0.8
+set rise_clear  1.0
+set array_gap   3.0
 set staged      0
+
+# MIM unit geometry from the generator: bottom plate width and height, and
+# the pitch of one sheet. Units of a capacitor share one metal3 sheet, so no
+# unrelated metal3 lies near a unit (capm.11).
+set unit(6.32)  {8.18 6.72 8.18 7.26}
+set unit(4.6)   {6.46 5.0  6.46 5.54}
+set sheet_gap   1.6
+set skirt       1.2
 
 # Every coordinate below is in um; Magic gets internal units of 5 nm.
 proc iu {v} { return [expr {int(round($v * 200.0))}] }
@@ -214,8 +265,9 @@ proc put {name x y} {
     error "$name could not be moved to $x $y"
 }
 
-# Place a generated cell with its own origin at x y. Each new cell is made on a spot of its own far from the drawing, since Magic
-# drops a copy that would land on an identical one.
+# Place a generated cell with its own origin at x y. Each new cell is made on
+# a spot of its own far from the drawing, since Magic drops a copy that would
+# land on an identical one.
 proc place {name x y type params} {
     global staged
     incr staged
@@ -228,21 +280,37 @@ proc place {name x y type params} {
     return [list [expr {$fy1 / 200.0}] [expr {$fy2 / 200.0}]]
 }
 
-# Connection points: a metal3 drop from a device, or a riser from the arrays
+# -----------------------------------------------------------------------------
+# Slots: one transistor each, with its four drops beside it
+# -----------------------------------------------------------------------------
+proc fingers {width} {
+    global finger_max
+    set width [expr {double($width)}]
+    set nf [expr {int(ceil($width / $finger_max - 1e-9))}]
+    while {abs(round($width / $nf * 100) - $width / $nf * 100) > 1e-6} { incr nf }
+    return $nf
+}
+
+# centre, drops (source, gate, drain, body) and the next slot's left edge
+proc slot {left width} {
+    global drop_near drop_far slot_edge
+    set a  [expr {0.24 * [fingers $width]}]
+    set cx [expr {$left + $slot_edge + $drop_far + $a}]
+    return [list $cx [expr {$cx - $a - $drop_near}] [expr {$cx - $a - $drop_far}] \
+                 [expr {$cx + $a + $drop_near}] [expr {$cx + $a + $drop_far}] \
+                 [expr {$cx + $a + $drop_far + $slot_edge}]]
+}
+
 proc tap {channel net x y} {
     global taps
     lappend taps($channel,$net) [list $x $y]
 }
 
-# -----------------------------------------------------------------------------
-# One transistor in its slot, wired to four drops
-# -----------------------------------------------------------------------------
 proc fet {name model width d g s b left bottom} {
-    global finger_max drop_near drop_far slot_edge channel
-    set width [expr {double($width)}]
-    set nf [expr {int(ceil($width / $finger_max - 1e-9))}]
-    while {abs(round($width / $nf * 100) - $width / $nf * 100) > 1e-6} { incr nf }
-    set wf [expr {$width / $nf}]
+    global channel
+    set nf [fingers $width]
+    set wf [expr {double($width) / $nf}]
+    lassign [slot $left $width] cx xs xg xd xb next
 
     # Widths written as 3.0 drew another device's cell from the generator, so
     # each width goes in with no trailing zeros.
@@ -250,18 +318,12 @@ proc fet {name model width d g s b left bottom} {
     set h  [expr {$wf / 2.0}]
     set a  [expr {0.24 * $nf}]
     set p  [string match pfet* $model]
-    set cx [expr {$left + $slot_edge + $drop_far + $a}]
 
     # probe the cell height, then place it with its lower edge on the row
     set params [list w $wf l 0.15 nf $nf guard 1 viagt 100]
     lassign [place $name $cx 0 sky130_fd_pr__$model $params] fy1 fy2
     set cy [expr {$bottom - $fy1}]
     put $name $cx $cy
-
-    set xs [expr {$cx - $a - $drop_near}]
-    set xg [expr {$cx - $a - $drop_far}]
-    set xd [expr {$cx + $a + $drop_near}]
-    set xb [expr {$cx + $a + $drop_far}]
     set col0 [expr {$cx - $a}]
 
     # source and drain columns
@@ -318,174 +380,304 @@ proc fet {name model width d g s b left bottom} {
     tap $channel $g $xg $yg
     tap $channel $d $xd $yd
     tap $channel $b $xb $yb
-    return [list [expr {$cx + $a + $drop_far + $slot_edge}] [expr {$fy2 - $fy1}]]
+    return [list $next [expr {$fy2 - $fy1}]]
 }
 
-proc fet_row {devices left bottom} {
-    set x $left
+proc fet_row {parts bottom} {
+    global device column
+    set x 0
     set height 0
-    foreach dev $devices {
-        lassign $dev name model width d g s b
-        lassign [fet $name $model $width $d $g $s $b $x $bottom] x hd
-        set height [expr {max($height, $hd)}]
+    foreach names $parts start $column {
+        set x [expr {max($x, $start)}]
+        foreach name $names {
+            lassign $device($name) name model width d g s b
+            lassign [fet $name $model $width $d $g $s $b $x $bottom] x hd
+            set height [expr {max($height, $hd)}]
+        }
     }
-    return [list $x $height]
+    return $height
 }
 
 # -----------------------------------------------------------------------------
-# MIM units
+# MIM arrays
 # -----------------------------------------------------------------------------
 # A unit's top plate is metal4 over the cap, centred 0.73 um left of the
-# cell origin; its bottom plate comes up to a metal4 strip on the right.
-proc mim {name x y size} {
-    place $name $x $y sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
-    via via4 [expr {$x - 0.73}] $y
-}
-
-proc strip_x {x size} { return [list [expr {$x + $size / 2.0 + 0.43}] [expr {$x + $size / 2.0 + 0.91}]] }
-
-# WL booster, one row: the reservoir units sit at 4, 6 and 8 of 13, so
-# both capacitors share a centroid.
-proc wl_array {x0 oy} {
-    global mim_wl
-    set s $mim_wl
-    set pitch 7.1
-    set strap_top [expr {$oy + $s / 2.0 + 1.2}]
-    set strap_bot [expr {$oy - $s / 2.0 - 1.2}]
-    set last_w 0
-    set last_r 0
-    for {set i 0} {$i < 13} {incr i} {
-        set x [expr {$x0 + $i * $pitch}]
-        mim xwl_C$i $x $oy $s
-        lassign [strip_x $x $s] sx1 sx2
-        if {$i in {4 6 8}} {
-            rect metal4 $sx1 $oy $sx2 [expr {$strap_top + 0.25}]
-            set last_r $sx2
-        } else {
-            rect metal4 $sx1 [expr {$strap_bot - 0.25}] $sx2 $oy
-            set last_w $sx2
+# cell origin. Top plates of a column are joined by a metal4 spine, and the
+# spines by a bar above the array. Bottom plates are the sheet itself, which
+# runs on below the lowest units as a skirt for the risers.
+proc sheet {prefix size cols rows x0 y0} {
+    global unit skirt
+    lassign $unit($size) uw uh px py
+    set k 0
+    for {set c 0} {$c < $cols} {incr c} {
+        for {set r 0} {$r < $rows} {incr r} {
+            place $prefix$k [expr {$x0 + $uw / 2.0 + $c * $px}] [expr {$y0 + $uh / 2.0 + $r * $py}] \
+                sky130_fd_pr__cap_mim_m3_1 [list w $size l $size]
+            incr k
         }
     }
-
-    # risers on the left: VPPWL on metal5, VSS and BOT on metal4
-    set xv [expr {$x0 - 15.0}]
-    set xs [expr {$x0 - 11.0}]
-    set xb [expr {$x0 - 9.0}]
-    rect metal5 [expr {$xv - 0.9}] [expr {$oy - 0.9}] [expr {$x0 + 12 * $pitch + 0.17}] [expr {$oy + 0.9}]
-    rect metal4 [expr {$xs - 0.2}] [expr {$strap_top - 0.25}] $last_r [expr {$strap_top + 0.25}]
-    rect metal4 [expr {$xb - 0.2}] [expr {$strap_bot - 0.25}] $last_w [expr {$strap_bot + 0.25}]
-    return [list [list VPPWL $xv metal5 $oy] [list VSS $xs metal4 $strap_top] [list xwl_BOT $xb metal4 $strap_bot]]
+    set x1 [expr {$x0 + ($cols - 1) * $px + $uw}]
+    set y1 [expr {$y0 + ($rows - 1) * $py + $uh}]
+    rect metal3 $x0 [expr {$y0 - $skirt}] $x1 $y1
+    return [list $x1 $y1]
 }
 
-# CPL booster, 7 by 7: stage 2 takes the middle five of the centre column,
-# so both stages share the array's centroid. The two ends of that column
-# stay empty and carry its straps out of the array.
-proc cpl_array {x0 y0} {
-    global mim_cpl
-    set s $mim_cpl
-    set px 8.9
-    set py 7.9
-    set top    [expr {$y0 + 6 * $py + $s / 2.0}]
-    set bottom [expr {$y0 - $s / 2.0}]
-    set y_n1  [expr {$top + 2.2}]
-    set y_b2  [expr {$top + 4.6}]
-    set y_b1  [expr {$bottom - 1.2}]
-    set y_vpp [expr {$bottom - 3.4}]
-    for {set c 0} {$c < 7} {incr c} {
-        set x [expr {$x0 + $c * $px}]
-        set rows [expr {$c == 3 ? {1 2 3 4 5} : {0 1 2 3 4 5 6}}]
-        foreach r $rows {
-            mim xcpl_C${c}_$r $x [expr {$y0 + $r * $py}] $s
-        }
-        set ylo [expr {$y0 + [lindex $rows 0] * $py}]
-        set yhi [expr {$y0 + [lindex $rows end] * $py}]
-        lassign [strip_x $x $s] sx1 sx2
-        if {$c == 3} {
-            rect metal5 [expr {$x - 1.63}] [expr {$y_vpp - 0.9}] [expr {$x + 0.17}] [expr {$yhi + 0.9}]
-            rect metal4 $sx1 $ylo $sx2 [expr {$y_b2 + 0.2}]
-        } else {
-            rect metal5 [expr {$x - 1.63}] [expr {$ylo - 0.9}] [expr {$x + 0.17}] [expr {$y_n1 + 0.9}]
-            rect metal4 $sx1 [expr {$y_b1 - 0.25}] $sx2 $yhi
-        }
-    }
+# top plate centres of column c
+proc plate_x {size x0 c} {
+    global unit
+    lassign $unit($size) uw uh px py
+    return [expr {$x0 + $uw / 2.0 + $c * $px - 0.73}]
+}
 
-    # risers on the left, N1 outermost
-    set xn  [expr {$x0 - 20.0}]
-    set xv  [expr {$x0 - 16.0}]
-    set xb2 [expr {$x0 - 12.0}]
-    set xb1 [expr {$x0 - 10.0}]
-    set right [expr {$x0 + 6 * $px + $s / 2.0 + 1.0}]
-    rect metal5 [expr {$xn - 0.9}] [expr {$y_n1 - 0.9}] [expr {$x0 + 6 * $px + 0.17}] [expr {$y_n1 + 0.9}]
-    rect metal5 [expr {$xv - 0.9}] [expr {$y_vpp - 0.9}] [expr {$x0 + 3 * $px + 0.17}] [expr {$y_vpp + 0.9}]
-    rect metal4 [expr {$xb2 - 0.2}] [expr {$y_b2 - 0.2}] [lindex [strip_x [expr {$x0 + 3 * $px}] $s] 1] [expr {$y_b2 + 0.2}]
-    rect metal4 [expr {$xb1 - 0.2}] [expr {$y_b1 - 0.25}] [lindex [strip_x [expr {$x0 + 6 * $px}] $s] 1] [expr {$y_b1 + 0.25}]
-    return [list [list xcpl_N1 $xn metal5 $y_n1] [list VPPCPL $xv metal5 $y_vpp] \
-                 [list xcpl_B2 $xb2 metal4 $y_b2] [list xcpl_B1 $xb1 metal4 $y_b1]]
+proc plate_y {size y0 r} {
+    global unit
+    lassign $unit($size) uw uh px py
+    return [expr {$y0 + $uh / 2.0 + $r * $py}]
+}
+
+proc spine {size x0 c y0 r0 r1 top} {
+    set x [plate_x $size $x0 $c]
+    rect metal4 [expr {$x - 1.0}] [plate_y $size $y0 $r0] [expr {$x + 1.0}] $top
 }
 
 # -----------------------------------------------------------------------------
-# Channels: a metal2 track for each net, metal3 drops up from the devices
+# Vertical wires on metal4: risers from the arrays and links between channels
 # -----------------------------------------------------------------------------
-proc nets_of {devices extra} {
-    set nets {}
-    foreach dev $devices {
-        foreach n [lrange $dev 3 6] { if {$n ni $nets} { lappend nets $n } }
+# A vertical lands on its net's track in each channel it serves, through a
+# metal3 pad clear of every drop of that channel.
+proc is_free {x lands top bottom} {
+    global drops pads verticals pad_clear rise_clear
+    foreach ch $lands {
+        foreach d [concat $drops($ch) $pads($ch)] {
+            if {abs($x - $d) < $pad_clear} { return 0 }
+        }
     }
-    foreach n $extra { if {$n ni $nets} { lappend nets $n } }
-    return $nets
-}
-
-proc track_y {channel net} {
-    global tracks chan_y track_pitch
-    return [expr {$chan_y($channel) + 0.5 + $track_pitch * [lsearch -exact $tracks($channel) $net]}]
-}
-
-# A riser comes down from above on its own metal and lands on its track.
-proc riser {channel net x layer ytop} {
-    set yt [track_y $channel $net]
-    if {$layer eq "metal5"} {
-        rect metal5 [expr {$x - 0.9}] [expr {$yt - 0.9}] [expr {$x + 0.9}] $ytop
-        via via4 $x $yt
-    } else {
-        rect metal4 [expr {$x - 0.2}] [expr {$yt - 0.3}] [expr {$x + 0.2}] $ytop
+    foreach v $verticals {
+        lassign $v vx vt vb
+        if {$vt <= $bottom && $vb >= $top && abs($x - $vx) < $rise_clear} { return 0 }
     }
-    via via3 $x $yt
-    rect metal3 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
-    via via2 $x $yt
-    tap $channel $net $x ""
+    return 1
 }
 
-proc draw_channel {channel} {
-    global tracks taps
-    foreach net $tracks($channel) {
-        if {![info exists taps($channel,$net)]} { continue }
-        set yt [track_y $channel $net]
-        set xs {}
-        foreach t $taps($channel,$net) {
-            lassign $t x y
-            lappend xs $x
-            if {$y ne ""} {
-                rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$yt + 0.2}]
-                via via2 $x $yt
+# nearest free x to want, within one of the windows
+proc free_x {want windows lands top bottom} {
+    set best ""
+    foreach w $windows {
+        lassign $w lo hi
+        for {set k 0} {$k < 4000} {incr k} {
+            foreach s {1 -1} {
+                set x [expr {$want + $s * 0.05 * $k}]
+                if {$x < $lo || $x > $hi} { continue }
+                if {[is_free $x $lands $top $bottom]} {
+                    if {$best eq "" || abs($x - $want) < abs($best - $want)} { set best $x }
+                }
             }
+            if {$best ne "" && 0.05 * $k > abs($best - $want)} { break }
         }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+    }
+    if {$best eq ""} { error "no room for a vertical near $want in $windows, channels $lands" }
+    return $best
+}
+
+proc add_vertical {net x lands top} {
+    global verticals pads vplan
+    set bottom [tcl::mathfunc::max {*}$lands]
+    lappend verticals [list $x $top $bottom]
+    foreach ch $lands { lappend pads($ch) $x }
+    lappend vplan($net) [list $x $lands $top]
+}
+
+# -----------------------------------------------------------------------------
+# Channels: tracks shared by nets whose spans do not meet
+# -----------------------------------------------------------------------------
+proc assign_tracks {ch} {
+    global xspan boosted track_gap track nused
+    set nets {}
+    foreach key [array names xspan $ch,*] { lappend nets [lindex [split $key ,] 1] }
+    set first {}
+    set rest {}
+    foreach n $nets { if {$n in $boosted} { lappend first $n } else { lappend rest $n } }
+    set rest [lsort -command [list by_left $ch] $rest]
+    set ends {}
+    foreach net [concat $first $rest] {
+        lassign $xspan($ch,$net) lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $track_gap > $lo} { incr t }
+        if {$t == [llength $ends]} { lappend ends $hi } else { lset ends $t $hi }
+        set track($ch,$net) $t
+    }
+    set nused($ch) [llength $ends]
+}
+
+proc by_left {ch a b} {
+    global xspan
+    return [expr {[lindex $xspan($ch,$a) 0] < [lindex $xspan($ch,$b) 0] ? -1 : 1}]
+}
+
+proc track_y {ch net} {
+    global chan_y track track_pitch
+    return [expr {$chan_y($ch) + 0.5 + $track_pitch * $track($ch,$net)}]
+}
+
+proc span_add {ch net x} {
+    global xspan
+    if {[info exists xspan($ch,$net)]} {
+        lassign $xspan($ch,$net) lo hi
+        set xspan($ch,$net) [list [expr {min($lo, $x - 0.3)}] [expr {max($hi, $x + 0.3)}]]
+    } else {
+        set xspan($ch,$net) [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
     }
 }
 
-proc port_label {channel net} {
-    global taps
-    set yt [track_y $channel $net]
-    set x [tcl::mathfunc::min {*}[lmap t $taps($channel,$net) {lindex $t 0}]]
-    box [iu [expr {$x - 0.3}]] [iu [expr {$yt - 0.15}]] [iu [expr {$x + 0.1}]] [iu [expr {$yt + 0.15}]]
+proc draw_channel {ch} {
+    global xspan taps
+    foreach key [array names xspan $ch,*] {
+        set net [lindex [split $key ,] 1]
+        set yt [track_y $ch $net]
+        lassign $xspan($key) lo hi
+        rect metal2 $lo [expr {$yt - 0.15}] $hi [expr {$yt + 0.15}]
+        if {![info exists taps($ch,$net)]} { continue }
+        foreach t $taps($ch,$net) {
+            lassign $t x y
+            rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$yt + 0.2}]
+            via via2 $x $yt
+        }
+    }
+}
+
+proc draw_vertical {net plan ytop} {
+    lassign $plan x lands top
+    set ys [lmap ch $lands { track_y $ch $net }]
+    foreach y $ys {
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        via via2 $x $y
+        via via3 $x $y
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
+    set y1 [expr {$top < 0 ? $ytop : [tcl::mathfunc::max {*}$ys] + 0.3}]
+    rect metal4 [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+}
+
+proc port_label {net} {
+    global xspan
+    set ch [lindex [lsort -integer [lmap k [array names xspan *,$net] { lindex [split $k ,] 0 }]] 0]
+    set yt [track_y $ch $net]
+    set x [lindex $xspan($ch,$net) 0]
+    box [iu $x] [iu [expr {$yt - 0.15}]] [iu [expr {$x + 0.4}]] [iu [expr {$yt + 0.15}]]
     label $net c metal2
     port make
 }
 
 # -----------------------------------------------------------------------------
-# Drawing
+# Plan in x: drops of every row, array columns and verticals
+# -----------------------------------------------------------------------------
+foreach dev [concat $devices(a) $devices(b)] { set device([lindex $dev 0]) $dev }
+set nrows [llength $plan]
+
+# column starts, each past the widest part before it
+set column [list $left]
+for {set k 1} {$k < 3} {incr k} {
+    set edge [lindex $column end]
+    foreach row $plan {
+        set x [lindex $column 0]
+        for {set j 0} {$j < $k} {incr j} {
+            set x [expr {max($x, [lindex $column $j])}]
+            foreach name [lindex $row $j] { set x [lindex [slot $x [lindex $device($name) 2]] end] }
+        }
+        set edge [expr {max($edge, $x + $column_gap)}]
+    }
+    lappend column $edge
+}
+
+set right $left
+for {set ch 0} {$ch < $nrows} {incr ch} {
+    set drops($ch) {}
+    set pads($ch) {}
+    set x 0
+    foreach names [lindex $plan $ch] start $column {
+        set x [expr {max($x, $start)}]
+        foreach name $names {
+            lassign $device($name) name model width d g s b
+            lassign [slot $x $width] cx xs xg xd xb x
+            foreach net [list $s $g $d $b] xn [list $xs $xg $xd $xb] {
+                lappend drops($ch) $xn
+                lappend at($net) [list $ch $xn]
+                span_add $ch $net $xn
+            }
+        }
+    }
+    set right [expr {max($right, $x)}]
+}
+set verticals {}
+
+# arrays: CPL stage 1 (7 by 6) and stage 2 (1 by 5), then the WL booster
+# (5 by 2 for CWL, with the reservoir's three units on a sheet above)
+lassign $unit(6.32) uw_c uh_c px_c py_c
+lassign $unit(4.6)  uw_w uh_w px_w py_w
+set x_c1 $left
+set x_c2 [expr {$x_c1 + 6 * $px_c + $uw_c + $sheet_gap}]
+set x_wl [expr {$x_c2 + $uw_c + $sheet_gap + 2.0}]
+set x_wr [expr {$x_wl + 4 * $px_w + $uw_w}]
+
+proc windows {size x0 cols} {
+    set w {}
+    for {set c 0} {$c < $cols} {incr c} {
+        set x [plate_x $size $x0 $c]
+        set half [expr {$size > 5 ? 2.4 : 1.6}]
+        lappend w [list [expr {$x - $half}] [expr {$x + $half}]]
+    }
+    return $w
+}
+
+proc centre {net} {
+    global at
+    set xs [lsort -real [lmap a $at($net) { lindex $a 1 }]]
+    return [lindex $xs [expr {[llength $xs] / 2}]]
+}
+
+proc lands_of {net} {
+    global at
+    return [lsort -integer -unique [lmap a $at($net) { lindex $a 0 }]]
+}
+
+# top plates first, as their windows are the narrowest
+set risers [list \
+    xcpl_N1 [windows 6.32 $x_c1 7] \
+    VPPCPL  [windows 6.32 $x_c2 1] \
+    VPPWL   [windows 4.6 $x_wl 5] \
+    xcpl_B1 [list [list [expr {$x_c1 + 0.5}] [expr {$x_c1 + 6 * $px_c + $uw_c - 0.5}]]] \
+    xcpl_B2 [list [list [expr {$x_c2 + 0.5}] [expr {$x_c2 + $uw_c - 0.5}]]] \
+    xwl_BOT [list [list [expr {$x_wl + 0.5}] [expr {$x_wr - 0.5}]]] \
+    VSS     [list [list [expr {$x_wr + 1.0}] [expr {$right + 10.0}]]]]
+# A riser that finds no room in every channel of its net stops in the
+# first, and a link joins the others.
+foreach {net w} $risers {
+    set lands [lands_of $net]
+    if {[catch {free_x [centre $net] $w $lands -1 [lindex $lands end]} x]} {
+        set lands [lrange $lands 0 0]
+        set x [free_x [centre $net] $w $lands -1 [lindex $lands end]]
+    }
+    add_vertical $net $x $lands -1
+    set riser($net) $lands
+    foreach ch $lands { span_add $ch $net $x }
+}
+
+# links for every other net that spans rows
+set wide [list [list [expr {$left - 30.0}] [expr {$right + 30.0}]]]
+foreach net [lsort [array names at]] {
+    if {[info exists riser($net)] && [llength $riser($net)] > 1} { continue }
+    set lands [lands_of $net]
+    if {[llength $lands] < 2} { continue }
+    set top [tcl::mathfunc::min {*}$lands]
+    set x [free_x [centre $net] $wide $lands $top [tcl::mathfunc::max {*}$lands]]
+    add_vertical $net $x $lands $top
+    foreach ch $lands { span_add $ch $net $x }
+}
+
+for {set ch 0} {$ch < $nrows} {incr ch} { assign_tracks $ch }
+
+# -----------------------------------------------------------------------------
+# Drawing, bottom row first
 # -----------------------------------------------------------------------------
 file mkdir build/layout
 cd build/layout
@@ -494,52 +686,62 @@ snap internal
 load boost_core -silent
 cellname rename boost_core boost_core
 
-set left 20.0
-set channel a
-lassign [fet_row $devices(a) $left 0.0] right_a height_a
-set tracks(a) [nets_of $devices(a) {VPPWL xwl_BOT VSS VPPCPL CPLSEL}]
-set chan_y(a) [expr {$height_a + 1.5}]
-set top_a [expr {$chan_y(a) + 0.5 + $track_pitch * [llength $tracks(a)]}]
+set y 0.0
+for {set ch [expr {$nrows - 1}]} {$ch >= 0} {incr ch -1} {
+    set channel $ch
+    set height [fet_row [lindex $plan $ch] $y]
+    set chan_y($ch) [expr {$y + $height + $row_gap}]
+    set y [expr {$chan_y($ch) + 0.5 + $track_pitch * $nused($ch) + $row_gap}]
+}
 
-set wl_y [expr {$top_a + 3.0 + $mim_wl / 2.0}]
-set wl_risers [wl_array [expr {$left + 2.0}] $wl_y]
+set y_arr [expr {$y + $array_gap}]
+lassign [sheet xcpl_C1_ 6.32 7 6 $x_c1 $y_arr] c1_right c1_top
+lassign [sheet xcpl_C2_ 6.32 1 5 $x_c2 $y_arr] c2_right c2_top
+lassign [sheet xwl_CWL 4.6 5 2 $x_wl $y_arr] wl_right wl_top
+set y_rs [expr {$wl_top + $sheet_gap + $skirt}]
+lassign [sheet xwl_CRS 4.6 3 1 [expr {$x_wl + 2 * $px_w}] $y_rs] rs_right rs_top
 
-set row_b [expr {$wl_y + $mim_wl / 2.0 + 3.0}]
-set channel b
-lassign [fet_row $devices(b) $left $row_b] right_b height_b
-set tracks(b) [nets_of $devices(b) {xcpl_N1 VPPCPL xcpl_B2 xcpl_B1 VSS VDD VDDH CPLSEL}]
-set chan_y(b) [expr {$row_b + $height_b + 1.5}]
-set top_b [expr {$chan_y(b) + 0.5 + $track_pitch * [llength $tracks(b)]}]
+# top plates: spines, and bars over the arrays
+set bar [expr {$c1_top + 0.4}]
+for {set c 0} {$c < 7} {incr c} { spine 6.32 $x_c1 $c $y_arr 0 5 [expr {$bar + 0.5}] }
+rect metal4 [expr {[plate_x 6.32 $x_c1 0] - 1.0}] $bar [expr {[plate_x 6.32 $x_c1 6] + 1.0}] [expr {$bar + 0.5}]
+spine 6.32 $x_c2 0 $y_arr 0 4 [plate_y 6.32 $y_arr 4]
+set bar [expr {$rs_top + 0.4}]
+for {set c 0} {$c < 5} {incr c} { spine 4.6 $x_wl $c $y_arr 0 1 [expr {$bar + 0.5}] }
+rect metal4 [expr {[plate_x 4.6 $x_wl 0] - 1.0}] $bar [expr {[plate_x 4.6 $x_wl 4] + 1.0}] [expr {$bar + 0.5}]
 
-set cpl_risers [cpl_array [expr {$left + 24.0}] [expr {$top_b + $mim_cpl / 2.0 + 5.0}]]
+# the reservoir's sheet runs on to the right, where VSS comes up to it
+set x_vss [lindex $vplan(VSS) 0 0]
+rect metal3 $rs_right [expr {$y_rs - $skirt}] [expr {$x_vss + 0.5}] [expr {$y_rs + 0.6}]
 
-foreach r $wl_risers  { riser a {*}$r }
-foreach r $cpl_risers { riser b {*}$r }
-
-# links between the two channels, right of both rows
-set x [expr {max($right_a, $right_b) + 2.0}]
-foreach net $links {
-    set ya [track_y a $net]
-    set yb [track_y b $net]
-    foreach {ch y} [list a $ya b $yb] {
-        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-        via via2 $x $y
-        via via3 $x $y
-        tap $ch $net $x ""
+# verticals: a top plate riser ends inside its plate, a bottom plate riser
+# on the skirt
+set y_skirt [expr {$y_arr - $skirt / 2.0}]
+set y_vss   [expr {$y_rs - $skirt / 2.0}]
+foreach net [array names vplan] {
+    foreach plan $vplan($net) {
+        set x [lindex $plan 0]
+        if {[lindex $plan 2] >= 0} {
+            draw_vertical $net $plan 0
+        } elseif {$net in {xcpl_N1 VPPCPL}} {
+            draw_vertical $net $plan [plate_y 6.32 $y_arr 0]
+        } elseif {$net eq "VPPWL"} {
+            draw_vertical $net $plan [plate_y 4.6 $y_arr 0]
+        } elseif {$net eq "VSS"} {
+            via via3 $x $y_vss
+            draw_vertical $net $plan [expr {$y_vss + 0.3}]
+        } else {
+            rect metal3 [expr {$x - 0.25}] [expr {$y_skirt - 0.25}] [expr {$x + 0.25}] [expr {$y_skirt + 0.25}]
+            via via3 $x $y_skirt
+            draw_vertical $net $plan [expr {$y_skirt + 0.3}]
+        }
     }
-    rect metal4 [expr {$x - 0.2}] [expr {$ya - 0.3}] [expr {$x + 0.2}] [expr {$yb + 0.3}]
-    set x [expr {$x + 1.5}]
 }
 
-draw_channel a
-draw_channel b
+for {set ch 0} {$ch < $nrows} {incr ch} { draw_channel $ch }
 
-# ports on their tracks
-foreach net {BOOST_WL SEL0 CPLSEL WLEN WLUP VPPWL VPPCPL WL0 CPL0 VDDH VDD VSS} {
-    port_label a $net
-}
-foreach net {BOOST_CPL CPLRDY} {
-    port_label b $net
+foreach net {BOOST_WL BOOST_CPL SEL0 CPLSEL WLEN WLUP CPLRDY VPPWL VPPCPL WL0 CPL0 VDDH VDD VSS} {
+    port_label $net
 }
 
 select top cell
