@@ -857,10 +857,7 @@ of row 0 at VDDH 1.3 V, ``signoff run signoff/boost_core.toml`` of
 23 December 2026 on commit d9ec934, extracted), where the same bench on the
 schematic core gave 1.510 V at ss_cold and 1.537 V at tt (the cpl bench of
 commit 061a252). At ss_cold the extracted core's CPLRDY did not rise within
-the run (``signoff sim``, same commit). The core must be drawn again
-with short local wiring before the macro's benches can take its
-extraction, so ``signoff/tanboost.toml`` still simulates the schematic
-core.
+the run (``signoff sim``, same commit). The core was drawn again with short local wiring (section 2.45).
 
 2.42 Latch enable too low at VDDH 1.2 V
 ---------------------------------------
@@ -963,6 +960,106 @@ falls at 108 ns. The WLUP shifter probably does not flip fully on so short
 and low a pulse, so the "WL booster at rest" event of section 2.22 is
 never armed, WLEN is never dropped and the CPL kick is never released.
 The next step is to check the WUP shifter's nodes in a scratch copy.
+
+2.45 Drawn boost core, second drawing
+-------------------------------------
+
+The core is drawn again in ``layout/boost_core.tcl``. Every MIM unit of one
+capacitor sits on one metal3 sheet, which is its bottom plate, so no
+unrelated metal3 lies within 1.34 um of a unit. The unit counts are those of
+the schematic: 42 and 5 units of 6.32 um for the CPL stages, 10 and 3 units
+of 4.6 um for CWL and the reservoir. Top plates of a column are joined by a
+metal4 spine and the columns by a metal4 bar. The stages no longer share a
+centroid. The devices stand in five rows of three columns (CPL booster,
+row 0 switch, WL booster) under the arrays. The top row holds every device on
+N1, VPPCPL and VPPWL, and the driver row comes next. A channel above each row
+packs nets whose spans do not meet onto one metal2 track, and the boosted
+nets take the tracks nearest the row. Nets that span rows, and the plates,
+come down on metal4 verticals placed clear of every drop.
+
+Figures of the ``signoff run signoff/boost_core.toml -j 2`` of 23 December
+2026 on the tree of commit 9a1e2e7 (extracted, capacitance only) are given
+in the table below.
+
+=====================================  ===============  ===============
+Figure                                 First drawing    Second drawing
+=====================================  ===============  ===============
+DRC markers, Magic / KLayout           3,036 / 0        0 / 0
+LVS                                    match            match
+Area (um2)                             67,267           30,653
+Wiring, whole core (fF)                2,472            1,803
+CPL peak at tt (V)                     1.428            1.488
+CPL peak at ss_cold (V)                1.379            1.438
+CPL peak at ff_hot (V)                 1.644            1.686
+=====================================  ===============  ===============
+
+The wiring on each boosted net is listed below. The coupling of a top plate
+to its own bottom plate adds to the boost, so it is given apart.
+
+==========  ================  ==================  ================
+Net         First drawing     Second drawing      Own bottom plate
+            (fF)              (fF)                (fF, second)
+==========  ================  ==================  ================
+N1          340.9             271.6               211.5 (B1)
+VPPCPL      201.8             92.0                22.6 (B2)
+VPPWL       136.6             93.0                30.0 (BOT)
+CPL0        9.8               4.5
+WL0         16.1              10.7
+==========  ================  ==================  ================
+
+Without their own plates, N1 carries 60 fF (149 fF before), VPPCPL 69 fF
+(179 fF) and VPPWL 63 fF (100 fF).
+
+Failure left: core_cpl_peak_min at ss_cold, 1.438 V against 1.45 V.
+
+Cause. The kick no longer loses much charge to the boosted nets. It is late.
+From KCPL to CPLRDY takes 11.6 ns at ss_cold against 3.9 ns on the schematic
+core, which is longer than the 11.5 ns that KCPL stays high in the bench, so
+the restore starts before the control switch has shared stage 1 into VPPCPL.
+The kick chain (RH, KH, EB to K3H, KG1, KG2) and the detector and gate nets
+(DBH, DH, XH, GC, GCB, PG1, PG2) each carry 20 fF to 60 fF of wire, and
+their 0.42 um to 1 um devices were sized with none. Scratch runs of the
+ss_cold deck of the extracted core, with wiring capacitors taken out of the
+netlist, gave the figures in the table below (23 December 2026). The
+attempts are those listed further down.
+
+===========================================  ==========  ============  =========
+Wiring removed                               Attempt     CPL peak (V)  Kick (ns)
+===========================================  ==========  ============  =========
+none                                         1           1.4295        12.7
+all                                          1           1.513         3.9
+N1 and VPPCPL only                           1           1.442         12.1
+none                                         2           1.438         11.6
+kick chain nets only                         2           1.478         7.0
+detector and switch gate nets only           2           1.481         8.3
+===========================================  ==========  ============  =========
+
+At ss_cold the extracted core also gives wl_off_ns of 1e9 (WL0 does not
+fall below 0.1 V in the run after WLEN falls) and draws 845 fC of VDDH in a
+read against 218 fC on the schematic. Neither is a row of this
+configuration.
+
+Attempts (``signoff`` runs at ss_cold, extracted, 23 December 2026):
+
+1. Sheets and rows as above, each row's devices packed from the left with
+   no columns. Area 25,486 um2, wiring 1,885 fF, CPL peak 1.4295 V at
+   ss_cold, 1.4845 V at tt and 1.686 V at ff_hot (uncommitted tree).
+2. Columns aligned across the rows (commit 4c7f4eb). 1.438 V, as in the
+   first table.
+3. Control switch latch placed over its drivers in the top two rows.
+   1.438 V. Not kept.
+4. Fingers of 7.5 um for devices of 40 um and more, and the row switch's
+   WL-off devices moved to the driver row. Area 28,070 um2, wiring
+   1,821 fF, 1.435 V. Not kept.
+
+The row needs either a placement in which each chain net stays within one
+row and a few slots, or chain devices sized for the wire they now drive,
+which is a schematic change.
+
+The planted fault ``cpl_stage1_plate_open`` leaves out the via3 between B1's
+riser and its sheet. In the run above, LVS of the patched copy finds B1
+split in two (the drivers' net and the 42 bottom plates), and LVS of the
+core matches.
 
 3. Simulation time
 ==================
