@@ -1061,6 +1061,24 @@ riser and its sheet. In the run above, LVS of the patched copy finds B1
 split in two (the drivers' net and the 42 bottom plates), and LVS of the
 core matches.
 
+2.46 Precharge back under a falling WL at sf_hot
+-----------------------------------------------
+
+The pattern at sf_hot counted two ordering faults, and the wake bench two,
+after the MIM arrays were drawn (sign-off run of 23 December 2026 on
+commit d9ec934). Both pattern faults were at the end of a write (cycles 27
+and 51). The WL sat at VDD after the booster's restore, and the bitline
+precharge gate fell from 0.81 V to 0.29 V while the WL was still at
+0.47 V, about 11 ns after the edge. On a write the deselect followed WLEN
+off at once, so the end of the access and the precharge raced the row
+switch's WL pull-down, which is slow at sf_hot, while the precharge path
+on VDDH is fast. A read already waited for WLDD, two gates after WLEN off.
+The write's deselect now waits for WLDD too. The pattern at sf_hot then
+gave 0 ordering faults, 0 errors, an access of 8.05 ns and a rest margin of
+10.7 ns (10.8 ns before), and the wake bench 0 ordering faults, 0 errors
+and a wake of 83.5 ns (schematic, ``signoff sim`` of 23 December 2026 on
+commit 18358ff with this change).
+
 3. Simulation time
 ==================
 
