@@ -263,8 +263,13 @@ cwire_sel15  sel15  0 10f
 .ic v(xrow15.xcell12.q)={vdd} v(xrow15.xcell13.q)=0 v(xrow15.xcell14.q)={vdd} v(xrow15.xcell15.q)=0
 
 .save v(clk) v(kwl) v(kcpl) v(wlen) v(wlup) v(cplrdy) v(vppwl) v(vppcpl) v(vddh)
+* Nodes inside the core, by schematic and by extracted name; only one of
+* each pair exists in a run.
 .save v(xcore.xcpl.n1) v(xcore.xcpl.pg1) v(xcore.xcpl.pg2) v(xcore.xcpl.gc)
-.save v(xcore.xcpl.gcb) v(xcore.xwl.pg) v(xcolumn0.xprecharge.pb) v(sae) v(rbl)
+.save v(xcore.xcpl.gcb) v(xcore.xwl.pg)
+.save v(xcore.xcpl_n1) v(xcore.xcpl_pg1) v(xcore.xcpl_pg2) v(xcore.xcpl_gc)
+.save v(xcore.xcpl_gcb) v(xcore.xwl_pg)
+.save v(xcolumn0.xprecharge.pb) v(sae) v(rbl)
 .save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 .save v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .save v(cpl0) v(cpl1) v(cpl2) v(cpl3) v(cpl4) v(cpl5) v(cpl6) v(cpl7)

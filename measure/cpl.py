@@ -139,18 +139,31 @@ def access_figures(time, waves, vdd, vddh, run):
     return found, rest
 
 
+def core_vector(plot, name):
+    """A node inside the boost core, by its schematic name (xcore.xcpl.n1)
+    or by the flat name that the core's extraction gives it
+    (xcore.xcpl_n1)."""
+    instance, _, path = name.partition(".")
+    for key in (name, f"{instance}.{path.replace('.', '_')}"):
+        try:
+            return sequence.vector(plot, key)
+        except RawError:
+            pass
+    raise RawError(f"the run saved no vector '{name}', under its schematic or extracted name")
+
+
 def load(plot):
     vector = lambda name: sequence.vector(plot, name)
     time = vector("time")
     waves = {name: vector(name) for name in ("kwl", "kcpl", "wlen", "wlup", "cplrdy", "vppwl",
                                              "vppcpl", "vddh")}
-    waves["n1"] = vector("xcore.xcpl.n1")
+    waves["n1"] = core_vector(plot, "xcore.xcpl.n1")
     waves["wl"] = [vector(f"wl{row}") for row in range(WORDS)]
     waves["cpl"] = [vector(f"cpl{row}") for row in range(WORDS)]
     waves["gate"] = vector(PRECHARGE_GATE)
     waves["q"] = [vector(f"q{bit}") for bit in range(BITS)]
     waves["cell"] = [vector(f"xrow{FIRST_ROW}.xcell{bit}.q") for bit in range(BITS)]
-    waves["trackers"] = [vector(name) for name in TRACKERS]
+    waves["trackers"] = [core_vector(plot, name) for name in TRACKERS]
     return time, waves
 
 

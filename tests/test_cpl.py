@@ -163,6 +163,20 @@ class Main(unittest.TestCase):
         self.assertIn("order_faults = 1", lines)
         self.assertTrue(any(line.startswith(f"* order: cycle {READS[1]}: WL3") for line in lines))
 
+    def test_core_nodes_by_extracted_name(self):
+        vectors = self.vectors()
+        for name in ("xcore.xcpl.n1",) + cpl.TRACKERS:
+            instance, _, path = name.partition(".")
+            vectors[f"v({instance}.{path.replace('.', '_')})"] = vectors.pop(f"v({name})")
+        code, lines = self.run_main(vectors)
+        self.assertEqual(code, 0)
+        self.assertIn("cpl_peak_v = 1.6", lines)
+
+    def test_core_node_under_neither_name_fails(self):
+        vectors = self.vectors()
+        del vectors["v(xcore.xcpl.n1)"]
+        self.assertEqual(self.run_main(vectors)[0], 1)
+
     def test_missing_and_garbled_inputs_fail(self):
         vectors = self.vectors()
         del vectors["v(wl7)"]
