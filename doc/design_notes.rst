@@ -946,20 +946,287 @@ costs 2.9 uW and lowers VDDH by about 25 mV at tt.
 2.44 Read that never ends at ss_cold, VDDH 1.2 V
 ------------------------------------------------
 
-With LE fixed, the first read at ss_cold launches at its edge (85 ns), but
-WLEN rises only 16 ns later, SAE fires at 108 ns and the access never
-ends: WLEN stays high and WL0 sits at VDD to the end of the run. This is
-still open; the control's chain on VDDH at 1.2 V at ss_cold is longer than
-the cycle (compare section 2.32), and the handshake that ends the access
-was not traced before the deadline.
+The first read of the cpl bench at ss_cold (VDDH 1.2 V) was traced in a
+scratch copy of the bench that saves the control's internal nodes and feeds
+the control from a source of its own. The copy is otherwise the bench of
+commit 18358ff. The table gives each event of the read of row 0 from its
+clock edge, against the target of the read sequence in the architecture
+(section 3). Times are in ns, schematic, ``signoff sim`` of 23 December
+2026; before is commit 18358ff and after is commit 457d31f.
 
-From the saved waves of that run: the CPL kick comes 5 ns after the edge,
-CPLRDY (on VDD) needs 11 ns to pass 0.76 V, the WL kick follows at 101 ns,
-and WLUP then pulses for only about 4 ns with a peak of 0.66 V before KWL
-falls at 108 ns. The WLUP shifter probably does not flip fully on so short
-and low a pulse, so the "WL booster at rest" event of section 2.22 is
-never armed, WLEN is never dropped and the CPL kick is never released.
-The next step is to check the WUP shifter's nodes in a scratch copy.
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Target at ss_cold
+     - tt, before
+     - tt, after
+     - ss_cold, before
+     - ss_cold, after
+   * - RUN up (inputs captured)
+     - 0.8
+     - 0.89
+     - 0.89
+     - 1.33
+     - 1.33
+   * - SEL0 up
+     - 2.0
+     - 1.80
+     - 1.79
+     - 2.64
+     - 2.64
+   * - BOOST_CPL up
+     -
+     - 2.96
+     - 2.96
+     - 4.40
+     - 4.40
+   * - CPL0 at 90% of its peak
+     - 5.0
+     - 5.08
+     - 5.07
+     - 10.05
+     - 10.04
+   * - RDYH up (CPLRDY received)
+     -
+     - 5.80
+     - 5.78
+     - 13.39
+     - 13.39
+   * - BOOST_WL up
+     -
+     - 6.98
+     - 6.77
+     - 15.34
+     - 15.03
+   * - WL0 at 90% of its peak
+     - 6.5
+     - 8.34
+     - 8.15
+     - 18.11
+     - 18.07
+   * - WUPH up (WLUP received)
+     -
+     - 9.13
+     - 8.92
+     - 23.36
+     - 23.14
+   * - SEENW up (WLUP seen)
+     -
+     - 11.00
+     - 10.76
+     - never
+     - 26.28
+   * - SAE up
+     - 8.0
+     - 10.11
+     - 9.89
+     - 21.25
+     - 21.12
+   * - Q valid (last bit)
+     - 9.0
+     - 10.35
+     - 10.35
+     - 21.95
+     - 21.84
+   * - BOOST_WL down
+     -
+     - 11.19
+     - 11.77
+     - 22.88
+     - 27.78
+   * - WLEN down
+     -
+     - 14.16
+     - 14.79
+     - never
+     - 32.24
+   * - CPL0 back below VDD + 0.1 V
+     - 15.0
+     - 16.90
+     - 17.51
+     - never
+     - 36.56
+   * - SEL0 down
+     - 15.0
+     - 19.01
+     - 19.62
+     - never
+     - 39.96
+   * - RUN down, LE up
+     - 20.0
+     - 19.99, 20.76
+     - 20.60, 21.37
+     - never
+     - 41.26, 43.58
+
+The cause of the hang is a race between sense and the WL booster's report.
+At ss_cold the replica fires SAE at 21.25 ns, 2 ns before WLUP is
+received (WUPH at 23.36 ns). The WL restore latch released the WL kick
+from the delayed SAE alone, so BOOST_WL fell at 22.88 ns and the booster
+pulled WLUP low again at 0.69 V. The WLUP shifter's slow edge (QB falling)
+never came, so SEENW was never set, the "WL booster at rest" event of
+section 2.22 was never armed, and WLEN, the CPL kick, the selects and RUN
+stayed high to the end of the run.
+
+Fix (commit 93670de): the inverter that drives WOSB into the WL restore
+latch is now a NAND2 of WOSN and SEENW (MPWOS22 0.42 um, MNWOS22 0.6 um in
+series with MNWOS21), so the WL kick is released only once WLUP has been
+seen high. A read or a write whose end event comes before the booster's
+report now waits for it. At tt the release moves 0.6 ns later, because
+SEENW (10.76 ns) comes after the delayed SAE (10.04 ns).
+
+A second change (commit 457d31f) sets the WL kick latch from one AOI33
+gate (KWSB) in place of the two NAND3, the NAND2 and the inverter before
+it. BOOST_WL rises 0.21 ns earlier at tt and 0.31 ns earlier at ss_cold.
+
+With both changes the read at ss_cold ends, but 41.3 ns after its edge
+(RUN down), so the read of row 15 is lost and the bench still reports
+three ordering faults (cycle 4: WL0 above VDD/2 and CPL0 boosted in the
+cycle of row 15; cycle 6: WL0 above VDD/2 in the idle cycle) and no
+figures. This stays open.
+
+Why the control alone cannot close ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The read at ss_cold (after the fixes) splits as below. The booster columns
+include the control's shifter, because its trip point is set by the
+handshake's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segment
+     - ns
+     - Owner
+   * - Edge to BOOST_CPL up
+     - 4.40
+     - control
+   * - BOOST_CPL up to RDYH up
+     - 8.99
+     - CPL booster and shifter
+   * - RDYH up to BOOST_WL up
+     - 1.64
+     - control
+   * - BOOST_WL up to WUPH up
+     - 8.11
+     - WL booster and shifter
+   * - WUPH up to BOOST_WL down
+     - 4.64
+     - shifter slow edge and control
+   * - BOOST_WL down to WLEN down
+     - 4.46
+     - WL booster restore (2.0) and control
+   * - BOOST_CPL down to CPL0 restored
+     - 4.27
+     - CPL booster
+   * - CPL0 restored to LE up
+     - 7.02
+     - control
+
+The booster segments alone (CPL kick to report, WL kick to report, both
+restores) add up to about 23 ns, so no control can end this read inside
+the 25 ns cycle at ss_cold with VDDH at 1.2 V. Both reports are slow for
+the same reason: the ready output rises to about 0.45 V at once through
+its follower, and then only through a 16 um pfet_01v8 on VDD, which is
+near its threshold at ss_cold (CPLRDY at 0.45 V 10.5 ns after the
+edge and at 0.76 V 14.9 ns after it). The WL booster's detector also
+waits for its bottom plate to reach about 0.62 V through a 3 um
+nfet_01v8_lvt (BOT at 0.4 V 16.5 ns after the edge, DBH below 0.6 V at
+19.1 ns).
+
+Attempts (scratch, 23 December 2026):
+
+1. A handshake receiver with a lower trip point. A scratch deck of the
+   shifter alone at ss_cold, VDDH 1.2 V, driven with a CPLRDY-like ramp
+   (0.45 V in 0.5 ns, then 0.07 V/ns): the present shift_latch flips at
+   5.48 ns (D near 0.7 V); without the LE series device and with 4 um,
+   8 um and 12 um legs it flips at 5.11, 4.85 and 4.78 ns. A ratioed
+   inverter (8 um nfet_01v8_lvt against a 0.42/1 um pfet_01v8) flips at
+   4.95 ns. An nfet_01v8_lvt gated at 0.45 V gives too little current at
+   ss_cold for any receiver of this kind, so the gain is at most 0.7 ns
+   and was not taken.
+2. Booster ready outputs (scratch copy of the netlist, not committed):
+   XMU1 of both boosters 48 um instead of 16 um, and in the WL booster
+   XMND2 9 um and XMND1 6 um instead of 3 um and 2 um. On top of the WL
+   restore fix at ss_cold, BOOST_CPL up to RDYH up fell from 8.99 ns to
+   8.12 ns, BOOST_WL up to WUPH up from 8.01 ns to 6.80 ns, and RUN down
+   from 41.58 ns to 39.76 ns. Still about 15 ns over, so the plate
+   drivers themselves (CPL at 90% 10.0 ns after the edge against 5.0 ns,
+   WL bottom plate rising 0.1 V/ns near the top) must be faster before
+   the read fits.
+
+Cycle figures at each corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cpl bench on commit 457d31f (schematic, ``signoff sim`` of
+23 December 2026, the committed bench) gave the rows below. Times come
+from the scratch copy with the control's nodes saved (same circuit) and
+are from each access's edge; the access ends with RUN down and the input
+latches reopen at LE up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - order_faults, errors
+     - SAE, reads, ns
+     - Q valid, reads, ns
+     - RUN down, reads and write, ns
+     - LE up, latest, ns
+   * - tt
+     - 0, 0
+     - 9.89, 9.96
+     - 10.35, 10.59
+     - 20.60, 20.59, 18.27
+     - 21.37
+   * - ss_cold
+     - 3, no figures
+     - 21.12 (first read)
+     - 21.84 (first read)
+     - 41.26 (first read)
+     - 43.58
+   * - ff_hot
+     - 0, 0
+     - 5.87, 5.85
+     - 6.18, 6.28
+     - 12.62, 12.53, 14.86
+     - 15.40
+   * - fs_cold
+     - 0, 0
+     - 11.93, 11.70
+     - 12.38, 12.41
+     - 22.57, 22.35, 20.92
+     - 23.36
+   * - sf_hot
+     - 0, 0
+     - 8.85, 8.83
+     - 9.30, 9.39
+     - 19.04, 19.02, 16.51
+     - 19.74
+
+Other figures of the same runs: CPL peaks 1.534 V and 1.534 V at tt,
+1.734 V and 1.733 V at ff_hot, 1.528 V and 1.527 V at fs_cold, 1.539 V
+and 1.540 V at sf_hot; CPL minus WL at least 0.334 V (fs_cold); restore
+droop at most 74.6 mV (ff_hot). Before the changes (commit 18358ff) the
+latest LE up was 20.76 ns at tt, 15.64 ns at ff_hot and 23.45 ns at
+fs_cold. At fs_cold the latches reopen only 1.6 ns before the next edge,
+and Q is valid 12.4 ns after the edge, over the specification's 12 ns,
+at VDDH 1.2 V.
+
+The latch enable also waits for CLKH to fall, and CLKH comes through a
+shift_latch whose falling edge is its slow one: it falls 3.3 ns after CLK
+at tt, 2.9 ns at fs_cold and 5.3 ns at ss_cold. Once the boosters are fast
+enough, LE cannot reopen at ss_cold before about 17.8 ns after the edge.
+
+VDDH charge of the control
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In the scratch copy the control alone draws from its own 1.2 V source.
+Over the first read cycle at tt (85 ns to 110 ns) it drew 1,142 fC on
+commit 18358ff, 1,150 fC with the WL restore fix and 1,151 fC on commit
+457d31f; the idle cycle before it drew 237 fC each time. The change is
+under 1%.
 
 2.45 Drawn boost core, second drawing
 -------------------------------------
