@@ -52,15 +52,22 @@ xpb clkb wakeb prehb vddhb vddb 0 periphery_pump
 *------------------------------------------------------------------------------
 * VDDH logic stand-in
 *------------------------------------------------------------------------------
-* 100 uA for the first 10 ns after each rising edge, from the release until
-* tidle, 40 uA on average. CMOS logic draws charge in proportion to its
-* rail, so below 1.25 V the sink scales with VDDH; at 1.25 V and above it is
-* the full 1.0 pC a cycle.
-vwin    win    0 pulse(0 1 {te+tr/2} {tr} {tr} {10n-tr} {tp})
+* Every cycle from the release until tidle draws the charge of the macro's
+* worst read cycle at ss_cold, 2,144 fC at VDDH 1.35 V. A third of it comes in
+* the first 3 ns after the rising edge, the rest is spread over the cycle at a
+* rate that triples in its last nanosecond. CMOS logic draws charge in
+* proportion to its rail, so the sink scales with VDDH at every level.
+.param qcycle = 2.144p
+.param vcycle = 1.35
+
+vfirst  first  0 pulse(0 1 {te+tr/2} {tr} {tr} {3n-tr} {tp})
+vlast   last   0 pulse(0 1 {te+tr/2+tp-1n} {tr} {tr} {1n-tr} {tp})
 vloaded loaded 0 pwl(0 0 {trela} 0 {trela+tr} 1 {tidle} 1 {tidle+tr} 0)
 
-bloada vddha 0 i = 100u * v(win) * v(loaded) * min(1, max(v(vddha), 0) / 1.25)
-bloadb vddhb 0 i = 100u * v(win) * v(loaded) * min(1, max(v(vddhb), 0) / 1.25)
+vsinka vddha sinka 0
+vsinkb vddhb sinkb 0
+bloada sinka 0 i = qcycle * (v(first) / 9n + (1 - v(first)) * (1 + 2 * v(last)) / 36n) * v(loaded) * max(v(vddha), 0) / vcycle
+bloadb sinkb 0 i = qcycle * (v(first) / 9n + (1 - v(first)) * (1 + 2 * v(last)) / 36n) * v(loaded) * max(v(vddhb), 0) / vcycle
 
 cwirea vddha 0 100f
 cdeca  vddha 0 300f
@@ -70,7 +77,7 @@ cdecb  vddhb 0 300f
 * Released from a long sleep, so the rail starts at VSS.
 .ic v(vddha)=0 v(vddhb)=0
 
-.save v(vddha) v(vddhb) v(clka) i(vdda) i(vddb) i(vclka)
+.save v(vddha) v(vddhb) v(clka) i(vdda) i(vddb) i(vclka) i(vsinka) i(vsinkb)
 .save v(xpa.a) v(xpa.b) v(xpa.p1) v(xpa.p2) v(xpa.nw) v(xpa.g1) v(xpa.g2) v(xpa.h1) v(xpa.h2) v(xpa.gpre)
 .save v(xpb.a) v(xpb.b) v(xpb.p1) v(xpb.p2) v(xpb.nw) v(xpb.g1) v(xpb.g2) v(xpb.h1) v(xpb.h2) v(xpb.gpre)
 
@@ -127,6 +134,11 @@ meas tran sleep1a avg i(vdda) from=1210n to=1310n
 meas tran sleep1b avg i(vddb) from=1210n to=1310n
 let sleep_ua = -min(min(sleep0a, sleep0b), min(sleep1a, sleep1b)) * 1e6
 
+* load charge a cycle over the same eight cycles
+meas tran qsinka integ i(vsinka) from=360n to=560n
+meas tran qsinkb integ i(vsinkb) from=360n to=560n
+let load_fc = (qsinka + qsinkb) / 16 * 1e15
+
 * charge into the CLK pin over one rising edge while awake
 meas tran qclk integ i(vclka) from=484.8n to=487n
 let clk_load_ff = -qclk / vd * 1e15
@@ -140,6 +152,7 @@ echo "node_max_v = $&node_max_v"
 echo "pump_power_uw = $&pump_power_uw"
 echo "pump_idle_uw = $&pump_idle_uw"
 echo "sleep_ua = $&sleep_ua"
+echo "load_fc = $&load_fc"
 echo "clk_load_ff = $&clk_load_ff"
 .endc
 .end
