@@ -200,7 +200,7 @@ C {devices/lab_pin.sym} 2800 -80 0 1 {name=l113 lab=P2}
 C {devices/lab_pin.sym} 2760 -50 0 0 {name=l114 lab=WAKEB}
 C {devices/lab_pin.sym} 2800 -20 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2800 -50 0 1 {name=l116 lab=VSS}
-T {flying capacitors of 2.9 pF, the 2.1 pF reservoir and the NW hold capacitor} 3240 -975 0 0 0.2 0.2 {}
+T {Flying capacitors of two 2.9 pF units each (C1 with C1B, C2 with C2B), the 2.1 pF reservoir and the NW hold capacitor. One unit a side held VDDH at only 1.20 V at tt under a read cycle's charge.} 3240 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -900 0 0 {name=C1 model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -930 0 1 {name=l117 lab=A}
 C {devices/lab_pin.sym} 3300 -870 0 1 {name=l118 lab=P1}
@@ -213,6 +213,12 @@ C {devices/lab_pin.sym} 3300 -530 0 1 {name=l122 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -390 0 0 {name=CNW model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3300 -420 0 1 {name=l123 lab=NW}
 C {devices/lab_pin.sym} 3300 -360 0 1 {name=l124 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -220 0 0 {name=C1B model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -250 0 1 {name=l321 lab=A}
+C {devices/lab_pin.sym} 3300 -190 0 1 {name=l322 lab=P1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3300 -50 0 0 {name=C2B model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3300 -80 0 1 {name=l323 lab=B}
+C {devices/lab_pin.sym} 3300 -20 0 1 {name=l324 lab=P2}
 T {Charging switches, gates from the unloaded boosters H1 and H2, so they see 2 VDD whatever VDDH is. MDA1 and MDA2 hold A and B near VDD in sleep.} 3720 -975 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3740 -900 0 0 {name=MN1 W=10 L=0.15 nf=1 mult=1
 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -467,15 +473,15 @@ C {devices/lab_pin.sym} 7600 -420 0 1 {name=l285 lab=VDD}
 C {devices/lab_pin.sym} 7560 -390 0 0 {name=l286 lab=UC}
 C {devices/lab_pin.sym} 7600 -360 0 1 {name=l287 lab=SX2}
 C {devices/lab_pin.sym} 7600 -390 0 1 {name=l288 lab=VDD}
-T {GO latch. SO1 low (VDDH above target) clears GO. Asleep the comparator resolves to GO, so the pump runs from the first edge.} 8040 -975 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 8060 -900 0 0 {name=MLB1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {GO latch. SO1 low (VDDH above target) clears GO. Asleep the comparator resolves to GO, so the pump runs from the first edge. The set and clear pull-ups are 4 um because with 1 um at ss_cold GO rose only 0.12 V while SO2 was low, so a cleared GO was never set again.} 8040 -975 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8060 -900 0 0 {name=MLB1 W=4 L=0.15 nf=4 mult=1
+ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8080 -930 0 1 {name=l289 lab=VDD}
 C {devices/lab_pin.sym} 8040 -900 0 0 {name=l290 lab=SO1}
 C {devices/lab_pin.sym} 8080 -870 0 1 {name=l291 lab=GOB}
 C {devices/lab_pin.sym} 8080 -900 0 1 {name=l292 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 8060 -730 0 0 {name=MLB2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8060 -730 0 0 {name=MLB2 W=2 L=0.15 nf=2 mult=1
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8080 -760 0 1 {name=l293 lab=VDD}
 C {devices/lab_pin.sym} 8040 -730 0 0 {name=l294 lab=GO}
 C {devices/lab_pin.sym} 8080 -700 0 1 {name=l295 lab=GOB}
@@ -492,14 +498,14 @@ C {devices/lab_pin.sym} 8080 -420 0 1 {name=l301 lab=GBT}
 C {devices/lab_pin.sym} 8040 -390 0 0 {name=l302 lab=GO}
 C {devices/lab_pin.sym} 8080 -360 0 1 {name=l303 lab=VSS}
 C {devices/lab_pin.sym} 8080 -390 0 1 {name=l304 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 8540 -900 0 0 {name=MLG1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8540 -900 0 0 {name=MLG1 W=4 L=0.15 nf=4 mult=1
+ad=0.58 as=0.87 pd=5.16 ps=7.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8560 -930 0 1 {name=l305 lab=VDD}
 C {devices/lab_pin.sym} 8520 -900 0 0 {name=l306 lab=SO2}
 C {devices/lab_pin.sym} 8560 -870 0 1 {name=l307 lab=GO}
 C {devices/lab_pin.sym} 8560 -900 0 1 {name=l308 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 8540 -730 0 0 {name=MLG2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 8540 -730 0 0 {name=MLG2 W=2 L=0.15 nf=2 mult=1
+ad=0.29 as=0.58 pd=2.58 ps=5.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 8560 -760 0 1 {name=l309 lab=VDD}
 C {devices/lab_pin.sym} 8520 -730 0 0 {name=l310 lab=GOB}
 C {devices/lab_pin.sym} 8560 -700 0 1 {name=l311 lab=GO}
