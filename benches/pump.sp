@@ -69,6 +69,12 @@ vsinkb vddhb sinkb 0
 bloada sinka 0 i = qcycle * (v(first) / 9n + (1 - v(first)) * (1 + 2 * v(last)) / 36n) * v(loaded) * max(v(vddha), 0) / vcycle
 bloadb sinkb 0 i = qcycle * (v(first) / 9n + (1 - v(first)) * (1 + 2 * v(last)) / 36n) * v(loaded) * max(v(vddhb), 0) / vcycle
 
+* First-order integration and a 100 ps step limit. Without them the run
+* stopped with a time step too small at the sink's rate step (ss_cold) and
+* at an idle clock edge (tt). On the earlier bench they move VDDH at the
+* third edge by under 2 mV.
+.options maxord=1
+
 cwirea vddha 0 100f
 cdeca  vddha 0 300f
 cwireb vddhb 0 100f
@@ -85,7 +91,7 @@ cdecb  vddhb 0 300f
 * run and figures
 *------------------------------------------------------------------------------
 .control
-tran 20p $&tend_c
+tran 20p $&tend_c 0 100p
 let vd = vddc
 
 * VDDH at the third rising edge after each release
