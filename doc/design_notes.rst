@@ -806,7 +806,7 @@ model header, 40 uA stand-in load):
    and the pump stopped (0.175 V).
 
 Why ss_cold is out of reach so far: at ss_cold every pull-up that runs
-from VDD is weak. A pfet_01v8 gets about 0.5 uA/um at Vgs 0.8 V. An
+from VDD is weak. A pfet_01v8 gets about 0.95 uA/um at Vgs 0.8 V on the sign-off models (section 2.47). An
 nfet_01v8_lvt charging switch whose gate is boosted only to about 1.37 V,
 with its source near 0.6 V, passed about 25 uA, so the flying nodes charged
 only to 0.55 V to 0.65 V. The plates rose only to about 0.6 V under load.
@@ -1345,6 +1345,263 @@ gave 0 ordering faults, 0 errors, an access of 8.05 ns and a rest margin of
 10.7 ns (10.8 ns before), and the wake bench 0 ordering faults, 0 errors
 and a wake of 83.5 ns (schematic, ``signoff sim`` of 23 December 2026 on
 commit 18358ff with this change).
+
+2.47 Periphery pump under the macro's read charge
+-------------------------------------------------
+
+The pump bench loaded each rail with 1.0 pC a cycle (40 uA), but a read
+cycle of the macro draws 1,602 fC on average and 2,144 fC at most from
+VDDH at ss_cold (section 2.40). The bench now draws 2,144 fC every cycle at
+VDDH 1.35 V, in proportion to VDDH at every level, with a third in the
+first 3 ns after the edge and the rest spread over the cycle at a rate that
+triples in its last nanosecond. Its run stopped with a time step too small,
+first at the rate step at ss_cold and then at an idle edge at tt, so the
+deck now uses first-order integration and a 100 ps step limit, which moved
+VDDH at the third edge of the old bench by under 2 mV (scratch decks at
+ss_cold, 23 December 2026). The bench also reports the load charge a cycle
+(``load_fc``), 1,977 fC at tt and 350 fC at ss_cold, where VDDH stays low.
+
+With this load the pump of commit 8589bc7 gave 1.109 V at the third edge
+and 1.218 V at the lowest edge at tt, for 133.0 uW (schematic, scratch copy
+of the ``signoff sim`` deck at tt, 23 December 2026), and about 0.27 V at
+ss_cold (scratch deck on the sign-off header).
+
+Changes made:
+
+1. Each flying capacitor is two 2.9 pF MIM units. At tt the lowest edge
+   went from 1.198 V to 1.272 V on a scratch deck with the same load.
+2. The GO latch pull-ups MLG1 and MLB1 are 4 um and MLG2 and MLB2 2 um
+   (1 um before). A scratch deck at ss_cold starting with VDDH at 1.3 V
+   showed the comparator deciding correctly (SO2 low for about 5 ns a
+   cycle), but GO rose only to 0.12 V through its 1 um pull-up before the
+   reset, so GO stayed low and the pump never ran again. With the wider
+   pull-ups GO is set at the first decision.
+
+Figures of the pump bench after both changes (schematic, ``signoff sim``
+of 23 December 2026 on commit 5d18edd):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+   * - VDDH at the third edge, V
+     - 1.132
+     - 0.269
+     - 1.517
+     - 1.078
+     - 1.169
+   * - Lowest VDDH at an edge, loaded, V
+     - 1.303
+     - 0.215
+     - 1.574
+     - 1.168
+     - 1.345
+   * - Highest node, V
+     - 1.630
+     - 1.509
+     - 1.784
+     - 1.632
+     - 1.573
+   * - Power from VDD, loaded, uW
+     - 141.8
+     - 33.2
+     - 207.4
+     - 138.6
+     - 149.4
+   * - Power from VDD, idle, uW
+     - 1.41
+     - 21.4
+     - 2.00
+     - 1.41
+     - 1.43
+   * - Current asleep, uA
+     - 0.068
+     - 0.053
+     - 0.495
+     - 0.060
+     - 0.089
+
+The pump still does not start at ss_cold, and fs_cold now misses the 1.1 V
+row under the heavier load. Sleep current at ff_hot rose from 0.480 uA to
+0.495 uA, probably from the wider latch pull-ups.
+
+Why ss_cold still fails (scratch decks on the sign-off header, waveforms of
+the first cycles after release):
+
+* VDDH stays below VDD. MPRE (60 um pfet_01v8) raises the rail by only
+  0.15 V in the 25 ns of PREH, because a pfet_01v8 passes only about
+  1 uA/um at 0.8 V there (table below).
+* G1 follows B through MG1P, whose gate NG2 rises only to VDD, so MG1P
+  cannot turn off while B is above about 1.3 V. With the plates
+  overlapping high for about 4 ns (NG2 is a pfet-driven edge), G1 falls
+  only once B falls and P1 is already falling, so A (1.45 V) delivers
+  almost nothing.
+* NW, meant to be the higher of A, B, VDD and VDDH, reached only 0.9 V
+  while A peaked at 1.45 V, because MWA and MWB get about 0.65 V of gate
+  drive.
+* nfet_01v8_lvt with its body at VSS has a threshold near 0.75 V at
+  ss_cold with 0.7 V on its source. A charging switch gated at 1.4 V passes
+  80 uA per 10 um at A = 0.6 V and 6 uA at 0.7 V, so A charges only to
+  about 0.65 V unless its gate reaches 1.6 V or more.
+
+Attempts that failed (scratch decks, same load, 23 December 2026):
+
+1. nfet_01v8_lvt plate followers of 20 um from VDD, gates on VDDH through
+   small cross-coupled level shifters set by V and X. ss_cold did not
+   change (0.278 V at the third edge), because VDDH never rose above VDD
+   to drive them; tt fell from 1.130 V to 1.108 V at the third edge.
+2. The same with G1 and G2 from cross-coupled shifters on NW, pulled low
+   by their own plate and high by NG1 or NG2. ss_cold rose to 0.439 V at
+   the third edge and 0.578 V at the lowest edge, but tt fell to 0.83 V,
+   because the shifters' crowbar current pulled NW to 0.65 V.
+
+Next steps: a rail that is the higher of A and B with pull-ups that turn on
+hard (not NW as drawn), from which the output-switch gates, the
+charging-switch gates and the plate-follower gates are driven; plate
+pull-downs and the falling plate driven by nfet edges so that the plates
+never overlap high at ss_cold; and the VDDH precharge through a device that
+is strong at ss_cold. Not run: the wake bench (the pump does not yet start
+at ss_cold), the pattern and the full sign-off.
+
+Second round on the pump (scratch decks on the sign-off model header,
+schematic, 23 December 2026, on commit 120cd67, with the pump bench's own
+load and measures). The scratch copy of the bench gives 1.078 V at the third
+edge at fs_cold for the committed pump, the same as the sign-off run, so the
+figures below compare directly with the table above. Each pair is VDDH at
+the third edge and the lowest loaded VDDH at an edge.
+
+Device currents at ss_cold behind this round (1 um, L 0.15 um, scratch deck
+on the sign-off header) are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device and bias
+     - Drain current, uA
+   * - pfet_01v8, Vds -0.8 V, Vgs -0.8 V
+     - 0.95
+   * - pfet_01v8, Vds -0.8 V, Vgs -1.2 V
+     - 27
+   * - pfet_01v8, Vds -0.8 V, Vgs -1.5 V
+     - 69
+   * - nfet_01v8_lvt, source at VSS, Vds 0.8 V, Vgs 0.8 V
+     - 16
+   * - nfet_01v8_lvt, source at VSS, Vds 0.8 V, Vgs 1.4 V
+     - 253
+   * - nfet_01v8_lvt, source 0.7 V, drain 0.8 V, gate 1.4 V
+     - 0.17
+   * - nfet_01v8_lvt, source 0.7 V, drain 0.8 V, gate 1.6 V
+     - 10.5
+   * - nfet_01v8_lvt, source 0.7 V, drain 0.8 V, gate 1.8 V
+     - 39
+
+Off currents at ff_hot with 0.9 V across the device are 0.066 nA/um for
+nfet_01v8_lvt and 3.2 nA/um for pfet_01v8, so wide lvt followers cost
+almost nothing asleep.
+
+3. The proposed rail. NW was fed from A and B through pfets gated by G1 and
+   G2, and each side had a cross-coupled level shifter on NW whose outputs
+   were G (output-switch gate) and H (plate-follower gate of its own plate
+   and charging-switch gate of the other side). The followers were 16 um
+   nfet_01v8_lvt from VDD, the plate pfets 20 um, and VDDH was precharged
+   through a 20 um nfet_01v8_lvt gated from NW. The first version gave
+   0.336 V and 0.332 V at ss_cold and 0.744 V and 0.622 V at tt, with
+   11.9 uA asleep, because GPRE was pulled to VSS through the precharge
+   device in sleep and NW decayed below VDD. With a WAKE pull-up on NW, a
+   WAKEB pull-down on the precharge gate and single nfet_01v8_lvt pull-downs
+   on G, it gave 0.239 V and 0.101 V at ss_cold and 0.684 V and 0.346 V at
+   tt. NW never rose above about 0.83 V, even at tt. At the release NW sits
+   at VDD, so the shifter pull-ups have only VDD of drive and H took about
+   10 ns to reach NW, while A and B only rise above VDD once the plates
+   swing, which needs H. The rail cannot bootstrap itself from the flying
+   nodes.
+4. Two phase nets on NW from one shifter driven by V and X, with its
+   pull-ups cut by WAKEB in sleep, each net driving one follower, the
+   other plate's pull-down, a charging switch and, through an inverter on
+   NW, an output-switch gate. This gave 0.063 V and 0.017 V at ss_cold and
+   0.378 V and 0.025 V at tt, for the same reason as attempt 3.
+5. Followers of 16 um gated directly by the charging-switch boosters H1 and
+   H2. The booster's low level is VDD, so the followers never turned off
+   and fought the plate pull-downs (270.8 uW loaded and 47 uA asleep at tt,
+   0.285 V at ss_cold).
+6. Followers gated by inverters supplied from the boosters (F1 is the
+   inverse of PG1 on H2). tt gave 1.111 V and 1.180 V at 133.6 uW, and
+   ss_cold 0.238 V and 0.124 V. At ss_cold PG1 swung only from 0 V to
+   0.27 V, because its 2 um pull-up MPGP drives 57 um of pfet gate, so the
+   P1 pull-up never turned off. At tt the charging switches left A at about
+   0.62 V, with H at 1.34 V.
+7. Pre-drivers sized for ss_cold. MPGP of 16 um alone gave 0.238 V and
+   0.203 V at ss_cold and 1.139 V and 1.297 V at tt (141.1 uW). With
+   MNG1P and MNG2P of 24 um, MQGP of 16 um and MVP and MXP of 12 um as well,
+   the figures were 0.252 V and 0.265 V at ss_cold, 1.176 V and 1.309 V at
+   tt (145.3 uW), 1.067 V and 1.178 V at fs_cold, 1.332 V and 1.385 V at
+   ff_hot (highest node 1.579 V, 0.480 uA asleep) and 1.258 V and 1.347 V
+   at sf_hot. Every VDD node then swung fully at ss_cold, but G1 stayed
+   near 0.4 V because MG1S (nfet_01v8, gate on P1) barely conducts there.
+   G pull-down stacks of 8 um nfet_01v8_lvt raised ss_cold to 0.339 V and
+   0.343 V and showed the next limit. P1 fell from 0.74 V to 0.42 V while
+   A delivered, because a 50 um pfet_01v8 gives about 47 uA at ss_cold. The
+   same stacks cut tt to 0.968 V at the third edge. MG1S and MG2S as
+   nfet_01v8_lvt alone gave 1.101 V and 1.179 V at fs_cold but 0.981 V at
+   tt, because the output switch then loads the plate before it has risen
+   and A peaks at 1.26 V instead of 1.38 V.
+8. Attempt 7 with the followers of attempt 6. The inverters drained the
+   boosters at ss_cold (H near 0.9 V, A charged to 0.21 V), giving
+   0.409 V and 0.242 V, and tt fell to 0.980 V and 1.197 V.
+9. Drive sized by force on top of attempt 7: plate pfets of 200 um and
+   tapered pre-drivers (MPGP and MQGP 40 um, MVP and MXP 24 um, MUP 16 um).
+   ss_cold reached 0.802 V and 0.923 V, and tt 1.123 V and 1.372 V at
+   172.5 uW. P1 still fell from 0.79 V to 0.54 V during delivery, and A
+   charged to only 0.66 V to 0.69 V with H at 1.54 V.
+10. A bound, not a design. Attempt 9 with the boosters precharged from an
+    ideal 1.1 V source inside the scratch deck, so that H reached 1.75 V at
+    ss_cold. B then charged to 0.79 V, but the plates still fell to 0.54 V
+    under load, and ss_cold gave 0.852 V and 1.031 V (tt 1.195 V and
+    1.393 V at 177.3 uW, with a 1.869 V node).
+
+11. A second bound, not a design. The two phase nets of attempt 4 with the
+    shifter and the output-switch gate inverters on an ideal 1.85 V source
+    inside the scratch deck, in place of NW. ss_cold then gave 1.205 V and
+    1.247 V, which meets both rows, and tt 1.357 V and 1.399 V. The draw
+    from VDD alone was 158.1 uW at tt and 151.6 uW at ss_cold, and the
+    1.85 V source gave a further 26.9 uA at tt and 63.9 uA at ss_cold
+    (63.7 uA idle there, because GO stays high with VDDH at 1.59 V and the
+    pump never skips at ss_cold).
+
+None of these meets the goals, so the schematic is unchanged. At ss_cold
+the pump needs plate pull-ups that carry about 300 uA with the plate at
+0.6 V to 0.75 V, and charging-switch gates at 1.75 V or more. Neither comes
+from devices gated at VDD, since a pfet_01v8 at 0.8 V of drive and an
+nfet_01v8_lvt lifting its source toward VDD are both nearly off there. A
+gate level that is a fixed multiple of VDD and stays under 1.9 V at ff_hot
+(0.9 V) reaches at most 1.69 V at ss_cold, so the gate rail must be
+regulated (clamped near 1.85 V at every corner), not a ratio of VDD. It
+must also be charged by its own small pump from the release, because the
+flying nodes cannot lift it before the plates swing (attempts 3 and 4).
+Negative-kicked pfet gates are the other route (Vgs of -1.2 V gives 28
+times the current of -0.8 V), but a pfet whose well follows A would then
+see about 2 V across its oxide.
+
+Attempt 11 shows that a 1.85 V gate rail is enough for ss_cold, but also
+that the pump then draws more than the 150 uW aimed at for tt, before the
+rail itself is paid for. The rail's 26.9 uA at tt would cost about 65 uW
+from VDD through a tripler, and VDD power rises with the stronger pump
+because the load scales with VDDH (2,203 fC a cycle against 1,977 fC).
+Meeting ss_cold and the tt power together therefore needs either a much
+cheaper gate drive than attempt 11 (about 0.67 pC a cycle from the rail)
+or a lower VDDH set point, which is a decision for the specification's
+owners, not for the pump.
+
+The pump bench was run again through ``signoff sim`` at all five corners on
+commit 120cd67 (schematic, 23 December 2026) and gave the figures of the
+table above to the last digit, so ss_cold and fs_cold still miss the 1.1 V
+row. The wake bench was not run, because the pump does not start at
+ss_cold.
 
 3. Simulation time
 ==================
