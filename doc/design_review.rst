@@ -144,8 +144,10 @@ the last column says so, and the item is in the pending list.
      - Static periphery on 0.8 V cannot make the 25 ns cycle at ss_cold
        (FO4 10 ns); every access of the first circuit took two cycles at tt.
      - serious
-     - Periphery logic on VDDH from ``periphery_pump``; wide loads (LE,
-       WDEN, precharge gates, SR latch, Q) charged from VDD.
+     - Periphery logic on VDDH from ``periphery_pump``; wide loads
+       (precharge gates, SR latch, Q) charged from VDD. LE and WDEN went
+       back to VDDH, since a follower on VDD left them near 0.6 V at the
+       cold corners (design notes 2.42 and 2.43).
      - ``function_tt`` and ``pattern``; ``pump`` bench; the pattern's
        lowest VDDH at a rising edge (row ``vddh_edge``).
    * - R12
@@ -201,10 +203,13 @@ the last column says so, and the item is in the pending list.
      - The VDDH load was half counted, and a doubler of 16.5 kohm would sag
        under 1.2 V.
      - serious
-     - Loads counted block by block from runs (design notes); LE, WDEN, the
-       precharge gates and the output latch moved to VDD.
-     - Row ``vddh_edge`` (the pattern's lowest VDDH at an edge); still
-       under 1.2 V at ss_cold (pending).
+     - Loads counted block by block from runs (design notes); the
+       precharge gates and the output latch moved to VDD. The pump bench
+       now carries the macro's worst read charge, 2,144 fC a cycle
+       (design notes 2.47).
+     - Row ``vddh_edge`` (the pattern's lowest VDDH at an edge) and the
+       ``pump`` bench; still under 1.2 V at tt, ss_cold and fs_cold
+       (pending).
    * - R19
      - Pre-drivers on VDDH lose the pump's first transfers at start-up.
      - serious
