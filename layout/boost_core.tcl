@@ -7,12 +7,12 @@
 # -----------------------------------------------------------------------------
 # name  model  W  drain  gate  source  body, in the order of the netlists
 set devices(a) {
-    {xwl_MPH1   pfet_01v8     1     xwl_RH         BOOST_WL       VDDH           VDDH}
-    {xwl_MNH1   nfet_01v8_lvt 0.6   xwl_RH         BOOST_WL       VSS            VSS}
-    {xwl_MPH2   pfet_01v8     2     xwl_KH         xwl_RH         VDDH           VDDH}
-    {xwl_MNH2   nfet_01v8_lvt 1     xwl_KH         xwl_RH         VSS            VSS}
-    {xwl_MPH3   pfet_01v8     0.8   xwl_KDB        xwl_KH         VDDH           VDDH}
-    {xwl_MNH3   nfet_01v8_lvt 0.42  xwl_KDB        xwl_KH         VSS            VSS}
+    {xwl_MPH1   pfet_01v8     2     xwl_RH         BOOST_WL       VDDH           VDDH}
+    {xwl_MNH1   nfet_01v8_lvt 1.2   xwl_RH         BOOST_WL       VSS            VSS}
+    {xwl_MPH2   pfet_01v8     3     xwl_KH         xwl_RH         VDDH           VDDH}
+    {xwl_MNH2   nfet_01v8_lvt 1.5   xwl_KH         xwl_RH         VSS            VSS}
+    {xwl_MPH3   pfet_01v8     2     xwl_KDB        xwl_KH         VDDH           VDDH}
+    {xwl_MNH3   nfet_01v8_lvt 1     xwl_KDB        xwl_KH         VSS            VSS}
     {xwl_MPH4   pfet_01v8     3     xwl_KD         xwl_KDB        VDDH           VDDH}
     {xwl_MNH4   nfet_01v8_lvt 1.5   xwl_KD         xwl_KDB        VSS            VSS}
     {xwl_MPN    pfet_01v8     1     xwl_NB         BOOST_WL       VDD            VDD}
@@ -31,12 +31,12 @@ set devices(a) {
     {xwl_MPG3   nfet_01v8_lvt 2     xwl_PG         xwl_XH         VSS            VSS}
     {xwl_MPG4   nfet_01v8_lvt 0.5   xwl_PG         xwl_NB         VSS            VSS}
     {xwl_MPD1   pfet_01v8     0.6   xwl_DBH        xwl_KH         VDDH           VDDH}
-    {xwl_MND2   nfet_01v8_lvt 3     xwl_DBH        xwl_BOT        xwl_DS         VSS}
-    {xwl_MND1   nfet_01v8_lvt 2     xwl_DS         xwl_KH         VSS            VSS}
-    {xwl_MPD3   pfet_01v8     0.42  xwl_DH         xwl_DBH        VDDH           VDDH}
-    {xwl_MND3   nfet_01v8_lvt 0.42  xwl_DH         xwl_DBH        VSS            VSS}
-    {xwl_MPX1   pfet_01v8     1     xwl_XS         xwl_KH         VDDH           VDDH}
-    {xwl_MPX2   pfet_01v8     1     xwl_XH         xwl_BOT        xwl_XS         VDDH}
+    {xwl_MND2   nfet_01v8_lvt 6     xwl_DBH        xwl_BOT        xwl_DS         VSS}
+    {xwl_MND1   nfet_01v8_lvt 4     xwl_DS         xwl_KH         VSS            VSS}
+    {xwl_MPD3   pfet_01v8     1.5   xwl_DH         xwl_DBH        VDDH           VDDH}
+    {xwl_MND3   nfet_01v8_lvt 0.8   xwl_DH         xwl_DBH        VSS            VSS}
+    {xwl_MPX1   pfet_01v8     2     xwl_XS         xwl_KH         VDDH           VDDH}
+    {xwl_MPX2   pfet_01v8     2     xwl_XH         xwl_BOT        xwl_XS         VDDH}
     {xwl_MNX1   nfet_01v8_lvt 3     xwl_XH         xwl_BOT        VSS            VSS}
     {xwl_MNX2   nfet_01v8_lvt 0.5   xwl_XH         xwl_KH         VSS            VSS}
     {xwl_MUB1   nfet_01v8_lvt 1     xwl_UB         xwl_DH         VSS            VSS}
@@ -62,43 +62,43 @@ set devices(a) {
     {xrow0_MP7    pfet_01v8     0.42  xrow0_WGB      WLEN           VPPWL          VPPWL}
     {xrow0_MW1    pfet_01v8     3     WL0            xrow0_WGB      VPPWL          VPPWL}
     {xrow0_MW2    nfet_01v8_lvt 1     WL0            xrow0_WGB      VSS            VSS}
-    {xrow0_MO1    pfet_01v8     1     xrow0_WOFF     WLEN           SEL0           SEL0}
+    {xrow0_MO1    pfet_01v8     2     xrow0_WOFF     WLEN           SEL0           SEL0}
     {xrow0_MO2    nfet_01v8_lvt 0.6   xrow0_WOFF     WLEN           VSS            VSS}
     {xrow0_MO3    nfet_01v8_lvt 0.5   xrow0_WOFF     xrow0_WGB      SEL0           VSS}
-    {xrow0_MF     nfet_01v8_lvt 1     VDD            xrow0_WOFF     xrow0_WGB      VSS}
-    {xrow0_MW3    nfet_01v8_lvt 1     WL0            xrow0_WOFF     VSS            VSS}
+    {xrow0_MF     nfet_01v8_lvt 2     VDD            xrow0_WOFF     xrow0_WGB      VSS}
+    {xrow0_MW3    nfet_01v8_lvt 2     WL0            xrow0_WOFF     VSS            VSS}
 }
 set devices(b) {
-    {xcpl_MPH1   pfet_01v8     1     xcpl_RH        BOOST_CPL      VDDH           VDDH}
-    {xcpl_MNH1   nfet_01v8_lvt 0.6   xcpl_RH        BOOST_CPL      VSS            VSS}
-    {xcpl_MPH2   pfet_01v8     2     xcpl_KH        xcpl_RH        VDDH           VDDH}
-    {xcpl_MNH2   nfet_01v8_lvt 1     xcpl_KH        xcpl_RH        VSS            VSS}
-    {xcpl_MRP0   pfet_01v8     0.6   xcpl_EB        CPLSEL         VDDH           VDDH}
-    {xcpl_MRPK   pfet_01v8     0.6   xcpl_EB        xcpl_KH        VDDH           VDDH}
+    {xcpl_MPH1   pfet_01v8     2     xcpl_RH        BOOST_CPL      VDDH           VDDH}
+    {xcpl_MNH1   nfet_01v8_lvt 1.2   xcpl_RH        BOOST_CPL      VSS            VSS}
+    {xcpl_MPH2   pfet_01v8     4     xcpl_KH        xcpl_RH        VDDH           VDDH}
+    {xcpl_MNH2   nfet_01v8_lvt 2     xcpl_KH        xcpl_RH        VSS            VSS}
+    {xcpl_MRP0   pfet_01v8     1.5   xcpl_EB        CPLSEL         VDDH           VDDH}
+    {xcpl_MRPK   pfet_01v8     1.5   xcpl_EB        xcpl_KH        VDDH           VDDH}
     {xcpl_MRN1   nfet_01v8_lvt 0.42  xcpl_EB        CPLSEL         xcpl_CSR       VSS}
     {xcpl_MRN2   nfet_01v8_lvt 0.42  xcpl_CSR       BOOST_CPL      VSS            VSS}
     {xcpl_MRC1   pfet_01v8     0.84  VPPCPL         xcpl_EB        VPPCPL         VPPCPL}
     {xcpl_MRC3   pfet_01v8     0.42  VPPCPL         xcpl_EB        VPPCPL         VPPCPL}
     {xcpl_MRC4   nfet_01v8_lvt 0.42  VSS            xcpl_EB        VSS            VSS}
-    {xcpl_MPE3   pfet_01v8     0.42  xcpl_EA        xcpl_EB        VDDH           VDDH}
-    {xcpl_MNE3   nfet_01v8_lvt 0.42  xcpl_EA        xcpl_EB        VSS            VSS}
-    {xcpl_MPE4   pfet_01v8     0.8   xcpl_EC        xcpl_EA        VDDH           VDDH}
-    {xcpl_MNE4   nfet_01v8_lvt 0.42  xcpl_EC        xcpl_EA        VSS            VSS}
+    {xcpl_MPE3   pfet_01v8     2     xcpl_EA        xcpl_EB        VDDH           VDDH}
+    {xcpl_MNE3   nfet_01v8_lvt 1     xcpl_EA        xcpl_EB        VSS            VSS}
+    {xcpl_MPE4   pfet_01v8     2     xcpl_EC        xcpl_EA        VDDH           VDDH}
+    {xcpl_MNE4   nfet_01v8_lvt 1     xcpl_EC        xcpl_EA        VSS            VSS}
     {xcpl_MPE5   pfet_01v8     4     xcpl_K2H       xcpl_EC        VDDH           VDDH}
     {xcpl_MNE5   nfet_01v8_lvt 2     xcpl_K2H       xcpl_EC        VSS            VSS}
-    {xcpl_MPE6   pfet_01v8     0.6   xcpl_K3B       xcpl_K2H       VDDH           VDDH}
-    {xcpl_MNE6   nfet_01v8_lvt 0.42  xcpl_K3B       xcpl_K2H       VSS            VSS}
-    {xcpl_MPE7   pfet_01v8     3     xcpl_K3H       xcpl_K3B       VDDH           VDDH}
-    {xcpl_MNE7   nfet_01v8_lvt 1.5   xcpl_K3H       xcpl_K3B       VSS            VSS}
+    {xcpl_MPE6   pfet_01v8     3     xcpl_K3B       xcpl_K2H       VDDH           VDDH}
+    {xcpl_MNE6   nfet_01v8_lvt 2     xcpl_K3B       xcpl_K2H       VSS            VSS}
+    {xcpl_MPE7   pfet_01v8     4     xcpl_K3H       xcpl_K3B       VDDH           VDDH}
+    {xcpl_MNE7   nfet_01v8_lvt 2     xcpl_K3H       xcpl_K3B       VSS            VSS}
     {xcpl_MPD1   pfet_01v8     0.6   xcpl_DBH       xcpl_K2H       VDDH           VDDH}
-    {xcpl_MND4   nfet_01v8     5     xcpl_DBH       xcpl_B2        xcpl_DS1       VSS}
-    {xcpl_MND2   nfet_01v8_lvt 5     xcpl_DS1       xcpl_B1        xcpl_DS2       VSS}
-    {xcpl_MND1   nfet_01v8_lvt 2     xcpl_DS2       xcpl_K2H       VSS            VSS}
-    {xcpl_MPD3   pfet_01v8     0.42  xcpl_DH        xcpl_DBH       VDDH           VDDH}
-    {xcpl_MND3   nfet_01v8_lvt 0.42  xcpl_DH        xcpl_DBH       VSS            VSS}
-    {xcpl_MPX1   pfet_01v8     1     xcpl_XS1       xcpl_KH        VDDH           VDDH}
-    {xcpl_MPX2   pfet_01v8     1     xcpl_XS2       xcpl_B1        xcpl_XS1       VDDH}
-    {xcpl_MPX3   pfet_01v8     1     xcpl_XH        xcpl_B2        xcpl_XS2       VDDH}
+    {xcpl_MND4   nfet_01v8     8     xcpl_DBH       xcpl_B2        xcpl_DS1       VSS}
+    {xcpl_MND2   nfet_01v8_lvt 8     xcpl_DS1       xcpl_B1        xcpl_DS2       VSS}
+    {xcpl_MND1   nfet_01v8_lvt 3     xcpl_DS2       xcpl_K2H       VSS            VSS}
+    {xcpl_MPD3   pfet_01v8     1.5   xcpl_DH        xcpl_DBH       VDDH           VDDH}
+    {xcpl_MND3   nfet_01v8_lvt 0.8   xcpl_DH        xcpl_DBH       VSS            VSS}
+    {xcpl_MPX1   pfet_01v8     2     xcpl_XS1       xcpl_KH        VDDH           VDDH}
+    {xcpl_MPX2   pfet_01v8     2     xcpl_XS2       xcpl_B1        xcpl_XS1       VDDH}
+    {xcpl_MPX3   pfet_01v8     2     xcpl_XH        xcpl_B2        xcpl_XS2       VDDH}
     {xcpl_MNX1   nfet_01v8_lvt 3     xcpl_XH        xcpl_B1        VSS            VSS}
     {xcpl_MNX2   nfet_01v8_lvt 3     xcpl_XH        xcpl_B2        VSS            VSS}
     {xcpl_MNX3   nfet_01v8_lvt 1     xcpl_XH        xcpl_KH        VSS            VSS}
@@ -117,20 +117,20 @@ set devices(b) {
     {xcpl_MR2    nfet_01v8_lvt 1     xcpl_B2        xcpl_RH        VSS            VSS}
     {xcpl_MRK2   nfet_01v8_lvt 0.5   xcpl_B2        xcpl_NB        VSS            VSS}
     {xcpl_MHB2   nfet_01v8_lvt 0.42  xcpl_B2        xcpl_K3B       VSS            VSS}
-    {xcpl_MG2A   nfet_01v8_lvt 1.5   xcpl_KG2       xcpl_K3H       VSS            VSS}
+    {xcpl_MG2A   nfet_01v8_lvt 3     xcpl_KG2       xcpl_K3H       VSS            VSS}
     {xcpl_MG2B   nfet_01v8_lvt 1     VDD            xcpl_RH        xcpl_KG2       VSS}
     {xcpl_MG2C   pfet_01v8     1     xcpl_KG2       BOOST_CPL      VDD            VDD}
     {xcpl_MPRE1  pfet_01v8     60    xcpl_N1        xcpl_PG1       VDD            xcpl_N1}
     {xcpl_MQ1A   pfet_01v8     10    xcpl_PG1       xcpl_KG1       xcpl_N1        xcpl_N1}
     {xcpl_MQ1B   nfet_01v8_lvt 3     VDD            xcpl_KH        xcpl_Q1S       VSS}
     {xcpl_MQ1E   nfet_01v8_lvt 3     xcpl_Q1S       xcpl_K3B       xcpl_PG1       VSS}
-    {xcpl_MQ1C   nfet_01v8_lvt 1.5   xcpl_PG1       xcpl_XH        VSS            VSS}
+    {xcpl_MQ1C   nfet_01v8_lvt 3     xcpl_PG1       xcpl_XH        VSS            VSS}
     {xcpl_MQ1D   nfet_01v8_lvt 0.5   xcpl_PG1       xcpl_NB        VSS            VSS}
     {xcpl_MPRE2  pfet_01v8     20    VPPCPL         xcpl_PG2       VDD            VPPCPL}
     {xcpl_MQ2A   pfet_01v8     4     xcpl_PG2       xcpl_KG2       VPPCPL         VPPCPL}
     {xcpl_MQ2B   nfet_01v8_lvt 2     VDD            xcpl_KH        xcpl_Q2S       VSS}
     {xcpl_MQ2E   nfet_01v8_lvt 2     xcpl_Q2S       xcpl_K3B       xcpl_PG2       VSS}
-    {xcpl_MQ2C   nfet_01v8_lvt 0.8   xcpl_PG2       xcpl_XH        VSS            VSS}
+    {xcpl_MQ2C   nfet_01v8_lvt 1.6   xcpl_PG2       xcpl_XH        VSS            VSS}
     {xcpl_MQ2D   nfet_01v8_lvt 0.5   xcpl_PG2       xcpl_NB        VSS            VSS}
     {xcpl_MCS    pfet_01v8     24    VPPCPL         xcpl_GC        xcpl_N1        xcpl_N1}
     {xcpl_MSA    pfet_01v8     1     xcpl_GC        xcpl_GCB       xcpl_N1        xcpl_N1}

@@ -20,39 +20,39 @@ C {devices/iopin.sym} 0 -675 0 0 {name=p5 lab=VDDH}
 C {devices/iopin.sym} 0 -645 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 0 -615 0 0 {name=p7 lab=VSS}
 T {VDDH pre-drivers} 380 -835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -760 0 0 {name=MPH1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -760 0 0 {name=MPH1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -790 0 1 {name=l1 lab=VDDH}
 C {devices/lab_pin.sym} 380 -760 0 0 {name=l2 lab=BOOST_CPL}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l3 lab=RH}
 C {devices/lab_pin.sym} 420 -760 0 1 {name=l4 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -590 0 0 {name=MNH1 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -590 0 0 {name=MNH1 W=1.2 L=0.15 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l5 lab=RH}
 C {devices/lab_pin.sym} 380 -590 0 0 {name=l6 lab=BOOST_CPL}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MPH2 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MPH2 W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l9 lab=VDDH}
 C {devices/lab_pin.sym} 380 -420 0 0 {name=l10 lab=RH}
 C {devices/lab_pin.sym} 420 -390 0 1 {name=l11 lab=KH}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l12 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=MNH2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=MNH2 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l13 lab=KH}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l14 lab=RH}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l16 lab=VSS}
 T {Select replica. A row CGB stack discharges a copy of the CGB load from VDDH, 0.5 V above a row, so it settles after the row.} 380 -155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MRP0 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MRP0 W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l17 lab=VDDH}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l18 lab=CPLSEL}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l19 lab=EB}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l20 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 400 90 0 0 {name=MRPK W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 90 0 0 {name=MRPK W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l21 lab=VDDH}
 C {devices/lab_pin.sym} 380 90 0 0 {name=l22 lab=KH}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l23 lab=EB}
@@ -88,26 +88,26 @@ C {devices/lab_pin.sym} 1220 -420 0 0 {name=l42 lab=EB}
 C {devices/lab_pin.sym} 1260 -390 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1260 -420 0 1 {name=l44 lab=VSS}
 T {kick enables, K2H for stage 1 and K3H for stage 2 and the control switch} 1220 -325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -250 0 0 {name=MPE3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 -250 0 0 {name=MPE3 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -280 0 1 {name=l45 lab=VDDH}
 C {devices/lab_pin.sym} 1220 -250 0 0 {name=l46 lab=EB}
 C {devices/lab_pin.sym} 1260 -220 0 1 {name=l47 lab=EA}
 C {devices/lab_pin.sym} 1260 -250 0 1 {name=l48 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -80 0 0 {name=MNE3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 -80 0 0 {name=MNE3 W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 -110 0 1 {name=l49 lab=EA}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l50 lab=EB}
 C {devices/lab_pin.sym} 1260 -50 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1260 -80 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 90 0 0 {name=MPE4 W=0.8 L=0.15 nf=1 mult=1
-ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 90 0 0 {name=MPE4 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 60 0 1 {name=l53 lab=VDDH}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l54 lab=EA}
 C {devices/lab_pin.sym} 1260 120 0 1 {name=l55 lab=EC}
 C {devices/lab_pin.sym} 1260 90 0 1 {name=l56 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNE4 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1240 260 0 0 {name=MNE4 W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1260 230 0 1 {name=l57 lab=EC}
 C {devices/lab_pin.sym} 1220 260 0 0 {name=l58 lab=EA}
 C {devices/lab_pin.sym} 1260 290 0 1 {name=l59 lab=VSS}
@@ -124,26 +124,26 @@ C {devices/lab_pin.sym} 2100 -790 0 1 {name=l65 lab=K2H}
 C {devices/lab_pin.sym} 2060 -760 0 0 {name=l66 lab=EC}
 C {devices/lab_pin.sym} 2100 -730 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 2100 -760 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -590 0 0 {name=MPE6 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -590 0 0 {name=MPE6 W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -620 0 1 {name=l69 lab=VDDH}
 C {devices/lab_pin.sym} 2060 -590 0 0 {name=l70 lab=K2H}
 C {devices/lab_pin.sym} 2100 -560 0 1 {name=l71 lab=K3B}
 C {devices/lab_pin.sym} 2100 -590 0 1 {name=l72 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -420 0 0 {name=MNE6 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -420 0 0 {name=MNE6 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -450 0 1 {name=l73 lab=K3B}
 C {devices/lab_pin.sym} 2060 -420 0 0 {name=l74 lab=K2H}
 C {devices/lab_pin.sym} 2100 -390 0 1 {name=l75 lab=VSS}
 C {devices/lab_pin.sym} 2100 -420 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -250 0 0 {name=MPE7 W=3 L=0.15 nf=1 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -250 0 0 {name=MPE7 W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -280 0 1 {name=l77 lab=VDDH}
 C {devices/lab_pin.sym} 2060 -250 0 0 {name=l78 lab=K3B}
 C {devices/lab_pin.sym} 2100 -220 0 1 {name=l79 lab=K3H}
 C {devices/lab_pin.sym} 2100 -250 0 1 {name=l80 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -80 0 0 {name=MNE7 W=1.5 L=0.15 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -80 0 0 {name=MNE7 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -110 0 1 {name=l81 lab=K3H}
 C {devices/lab_pin.sym} 2060 -80 0 0 {name=l82 lab=K3B}
 C {devices/lab_pin.sym} 2100 -50 0 1 {name=l83 lab=VSS}
@@ -155,51 +155,51 @@ C {devices/lab_pin.sym} 2100 60 0 1 {name=l85 lab=VDDH}
 C {devices/lab_pin.sym} 2060 90 0 0 {name=l86 lab=K2H}
 C {devices/lab_pin.sym} 2100 120 0 1 {name=l87 lab=DBH}
 C {devices/lab_pin.sym} 2100 90 0 1 {name=l88 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MND4 W=5 L=0.15 nf=1 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 260 0 0 {name=MND4 W=8 L=0.15 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 230 0 1 {name=l89 lab=DBH}
 C {devices/lab_pin.sym} 2060 260 0 0 {name=l90 lab=B2}
 C {devices/lab_pin.sym} 2100 290 0 1 {name=l91 lab=DS1}
 C {devices/lab_pin.sym} 2100 260 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 430 0 0 {name=MND2 W=5 L=0.15 nf=1 mult=1
-ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 430 0 0 {name=MND2 W=8 L=0.15 nf=1 mult=1
+ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 400 0 1 {name=l93 lab=DS1}
 C {devices/lab_pin.sym} 2060 430 0 0 {name=l94 lab=B1}
 C {devices/lab_pin.sym} 2100 460 0 1 {name=l95 lab=DS2}
 C {devices/lab_pin.sym} 2100 430 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -760 0 0 {name=MND1 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -760 0 0 {name=MND1 W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -790 0 1 {name=l97 lab=DS2}
 C {devices/lab_pin.sym} 2900 -760 0 0 {name=l98 lab=K2H}
 C {devices/lab_pin.sym} 2940 -730 0 1 {name=l99 lab=VSS}
 C {devices/lab_pin.sym} 2940 -760 0 1 {name=l100 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -590 0 0 {name=MPD3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -590 0 0 {name=MPD3 W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -620 0 1 {name=l101 lab=VDDH}
 C {devices/lab_pin.sym} 2900 -590 0 0 {name=l102 lab=DBH}
 C {devices/lab_pin.sym} 2940 -560 0 1 {name=l103 lab=DH}
 C {devices/lab_pin.sym} 2940 -590 0 1 {name=l104 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -420 0 0 {name=MND3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -420 0 0 {name=MND3 W=0.8 L=0.15 nf=1 mult=1
+ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -450 0 1 {name=l105 lab=DH}
 C {devices/lab_pin.sym} 2900 -420 0 0 {name=l106 lab=DBH}
 C {devices/lab_pin.sym} 2940 -390 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 2940 -420 0 1 {name=l108 lab=VSS}
 T {rest detector, both plates low and no kick} 2900 -325 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -250 0 0 {name=MPX1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -250 0 0 {name=MPX1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -280 0 1 {name=l109 lab=VDDH}
 C {devices/lab_pin.sym} 2900 -250 0 0 {name=l110 lab=KH}
 C {devices/lab_pin.sym} 2940 -220 0 1 {name=l111 lab=XS1}
 C {devices/lab_pin.sym} 2940 -250 0 1 {name=l112 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -80 0 0 {name=MPX2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -80 0 0 {name=MPX2 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -110 0 1 {name=l113 lab=XS1}
 C {devices/lab_pin.sym} 2900 -80 0 0 {name=l114 lab=B1}
 C {devices/lab_pin.sym} 2940 -50 0 1 {name=l115 lab=XS2}
 C {devices/lab_pin.sym} 2940 -80 0 1 {name=l116 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 90 0 0 {name=MPX3 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 90 0 0 {name=MPX3 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 60 0 1 {name=l117 lab=XS2}
 C {devices/lab_pin.sym} 2900 90 0 0 {name=l118 lab=B2}
 C {devices/lab_pin.sym} 2940 120 0 1 {name=l119 lab=XH}
@@ -317,8 +317,8 @@ C {devices/lab_pin.sym} 5420 -760 0 0 {name=l192 lab=K3B}
 C {devices/lab_pin.sym} 5460 -730 0 1 {name=l193 lab=VSS}
 C {devices/lab_pin.sym} 5460 -760 0 1 {name=l194 lab=VSS}
 T {stage 2 finisher gate} 5420 -665 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 5440 -590 0 0 {name=MG2A W=1.5 L=0.15 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5440 -590 0 0 {name=MG2A W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 5460 -620 0 1 {name=l195 lab=KG2}
 C {devices/lab_pin.sym} 5420 -590 0 0 {name=l196 lab=K3H}
 C {devices/lab_pin.sym} 5460 -560 0 1 {name=l197 lab=VSS}
@@ -360,8 +360,8 @@ C {devices/lab_pin.sym} 6300 -790 0 1 {name=l221 lab=Q1S}
 C {devices/lab_pin.sym} 6260 -760 0 0 {name=l222 lab=K3B}
 C {devices/lab_pin.sym} 6300 -730 0 1 {name=l223 lab=PG1}
 C {devices/lab_pin.sym} 6300 -760 0 1 {name=l224 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6280 -590 0 0 {name=MQ1C W=1.5 L=0.15 nf=1 mult=1
-ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6280 -590 0 0 {name=MQ1C W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6300 -620 0 1 {name=l225 lab=PG1}
 C {devices/lab_pin.sym} 6260 -590 0 0 {name=l226 lab=XH}
 C {devices/lab_pin.sym} 6300 -560 0 1 {name=l227 lab=VSS}
@@ -397,8 +397,8 @@ C {devices/lab_pin.sym} 6300 230 0 1 {name=l245 lab=Q2S}
 C {devices/lab_pin.sym} 6260 260 0 0 {name=l246 lab=K3B}
 C {devices/lab_pin.sym} 6300 290 0 1 {name=l247 lab=PG2}
 C {devices/lab_pin.sym} 6300 260 0 1 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 6280 430 0 0 {name=MQ2C W=0.8 L=0.15 nf=1 mult=1
-ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6280 430 0 0 {name=MQ2C W=1.6 L=0.15 nf=1 mult=1
+ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 6300 400 0 1 {name=l249 lab=PG2}
 C {devices/lab_pin.sym} 6260 430 0 0 {name=l250 lab=XH}
 C {devices/lab_pin.sym} 6300 460 0 1 {name=l251 lab=VSS}
@@ -657,3 +657,14 @@ C {devices/lab_pin.sym} 500 1430 0 1 {name=lc2u4b lab=B2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1400 0 0 {name=C2U5 model=cap_mim_m3_1 W=6.32 L=6.32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 660 1370 0 1 {name=lc2u5t lab=VPPCPL}
 C {devices/lab_pin.sym} 660 1430 0 1 {name=lc2u5b lab=B2}
+T {RH drives 50 fF of wire in the drawn core} 460 -770 0 0 0.15 0.15 {}
+T {KH drives 42 fF of wire in the drawn core} 460 -430 0 0 0.15 0.15 {}
+T {EB restore edge against 30 fF of wire. The replica stack keeps its size.} 460 -90 0 0 0.15 0.15 {}
+T {EA and EC, sized for their wire} 1300 -260 0 0 0.15 0.15 {}
+T {K3B drives 48 fF of wire in the drawn core} 2140 -600 0 0 0.15 0.15 {}
+T {K3H drives 36 fF of wire} 2140 -260 0 0 0.15 0.15 {}
+T {KG2 drives 31 fF of wire besides the 60 um gate} 5500 -600 0 0 0.15 0.15 {}
+T {DH drives 19 fF of wire} 2980 -600 0 0 0.15 0.15 {}
+T {XH stack against 34 fF of wire. It times the restore.} 2980 -260 0 0 0.15 0.15 {}
+T {PG1 and PG2 release, sized for their wire} 6340 -600 0 0 0.15 0.15 {}
+T {DBH carries 13 fF of wire in the drawn core} 2140 250 0 0 0.15 0.15 {}

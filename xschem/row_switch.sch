@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 1220 430 0 0 {name=l62 lab=WGB}
 C {devices/lab_pin.sym} 1260 460 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1260 430 0 1 {name=l64 lab=VSS}
 T {WL off when WLEN falls. WOFF is powered from SEL, so it rises at VDDH strength and the driver is off within 0.2 ns at ss_cold. MO1 has its n-well on SEL, and MO3 returns WOFF to SEL once the row is deselected.} 2060 -835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 -760 0 0 {name=MO1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2080 -760 0 0 {name=MO1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -790 0 1 {name=l65 lab=SEL}
 C {devices/lab_pin.sym} 2060 -760 0 0 {name=l66 lab=WLEN}
 C {devices/lab_pin.sym} 2100 -730 0 1 {name=l67 lab=WOFF}
@@ -139,15 +139,18 @@ C {devices/lab_pin.sym} 2100 -450 0 1 {name=l73 lab=WOFF}
 C {devices/lab_pin.sym} 2060 -420 0 0 {name=l74 lab=WGB}
 C {devices/lab_pin.sym} 2100 -390 0 1 {name=l75 lab=SEL}
 C {devices/lab_pin.sym} 2100 -420 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -250 0 0 {name=MF W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -250 0 0 {name=MF W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -280 0 1 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 2060 -250 0 0 {name=l78 lab=WOFF}
 C {devices/lab_pin.sym} 2100 -220 0 1 {name=l79 lab=WGB}
 C {devices/lab_pin.sym} 2100 -250 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -80 0 0 {name=MW3 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 -80 0 0 {name=MW3 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -110 0 1 {name=l81 lab=WL}
 C {devices/lab_pin.sym} 2060 -80 0 0 {name=l82 lab=WOFF}
 C {devices/lab_pin.sym} 2100 -50 0 1 {name=l83 lab=VSS}
 C {devices/lab_pin.sym} 2100 -80 0 1 {name=l84 lab=VSS}
+T {WOFF carries 13 fF of wire in the drawn core and must rise within the 0.5 ns before SEL falls} 2140 -770 0 0 0.15 0.15 {}
+T {Lifts WGB from WOFF against 21 fF of wire in the drawn core} 2140 -260 0 0 0.15 0.15 {}
+T {Holds WL at VSS while WGB is still rising on a low VPPWL at ss_cold} 2140 -90 0 0 0.15 0.15 {}

@@ -18,38 +18,38 @@ C {devices/iopin.sym} 0 -710 0 0 {name=p4 lab=VDDH}
 C {devices/iopin.sym} 0 -680 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 0 -650 0 0 {name=p6 lab=VSS}
 T {VDDH pre-drivers. KD trails KH by two stages, so the precharge switch is off before the plate moves.} 380 -835 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -760 0 0 {name=MPH1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -760 0 0 {name=MPH1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -790 0 1 {name=l1 lab=VDDH}
 C {devices/lab_pin.sym} 380 -760 0 0 {name=l2 lab=BOOST_WL}
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l3 lab=RH}
 C {devices/lab_pin.sym} 420 -760 0 1 {name=l4 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -590 0 0 {name=MNH1 W=0.6 L=0.15 nf=1 mult=1
-ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -590 0 0 {name=MNH1 W=1.2 L=0.15 nf=1 mult=1
+ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -620 0 1 {name=l5 lab=RH}
 C {devices/lab_pin.sym} 380 -590 0 0 {name=l6 lab=BOOST_WL}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 420 -590 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MPH2 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -420 0 0 {name=MPH2 W=3 L=0.15 nf=1 mult=1
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -450 0 1 {name=l9 lab=VDDH}
 C {devices/lab_pin.sym} 380 -420 0 0 {name=l10 lab=RH}
 C {devices/lab_pin.sym} 420 -390 0 1 {name=l11 lab=KH}
 C {devices/lab_pin.sym} 420 -420 0 1 {name=l12 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=MNH2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -250 0 0 {name=MNH2 W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -280 0 1 {name=l13 lab=KH}
 C {devices/lab_pin.sym} 380 -250 0 0 {name=l14 lab=RH}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 420 -250 0 1 {name=l16 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MPH3 W=0.8 L=0.15 nf=1 mult=1
-ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -80 0 0 {name=MPH3 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -110 0 1 {name=l17 lab=VDDH}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l18 lab=KH}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l19 lab=KDB}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l20 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 90 0 0 {name=MNH3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 90 0 0 {name=MNH3 W=1 L=0.15 nf=1 mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l21 lab=KDB}
 C {devices/lab_pin.sym} 380 90 0 0 {name=l22 lab=KH}
 C {devices/lab_pin.sym} 420 120 0 1 {name=l23 lab=VSS}
@@ -171,39 +171,39 @@ C {devices/lab_pin.sym} 2940 -620 0 1 {name=l97 lab=VDDH}
 C {devices/lab_pin.sym} 2900 -590 0 0 {name=l98 lab=KH}
 C {devices/lab_pin.sym} 2940 -560 0 1 {name=l99 lab=DBH}
 C {devices/lab_pin.sym} 2940 -590 0 1 {name=l100 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -420 0 0 {name=MND2 W=3 L=0.15 nf=1 mult=1
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -420 0 0 {name=MND2 W=6 L=0.15 nf=1 mult=1
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -450 0 1 {name=l101 lab=DBH}
 C {devices/lab_pin.sym} 2900 -420 0 0 {name=l102 lab=BOT}
 C {devices/lab_pin.sym} 2940 -390 0 1 {name=l103 lab=DS}
 C {devices/lab_pin.sym} 2940 -420 0 1 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -250 0 0 {name=MND1 W=2 L=0.15 nf=1 mult=1
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 -250 0 0 {name=MND1 W=4 L=0.15 nf=1 mult=1
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -280 0 1 {name=l105 lab=DS}
 C {devices/lab_pin.sym} 2900 -250 0 0 {name=l106 lab=KH}
 C {devices/lab_pin.sym} 2940 -220 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 2940 -250 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 -80 0 0 {name=MPD3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 -80 0 0 {name=MPD3 W=1.5 L=0.15 nf=1 mult=1
+ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 -110 0 1 {name=l109 lab=VDDH}
 C {devices/lab_pin.sym} 2900 -80 0 0 {name=l110 lab=DBH}
 C {devices/lab_pin.sym} 2940 -50 0 1 {name=l111 lab=DH}
 C {devices/lab_pin.sym} 2940 -80 0 1 {name=l112 lab=VDDH}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 90 0 0 {name=MND3 W=0.42 L=0.15 nf=1 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2920 90 0 0 {name=MND3 W=0.8 L=0.15 nf=1 mult=1
+ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2940 60 0 1 {name=l113 lab=DH}
 C {devices/lab_pin.sym} 2900 90 0 0 {name=l114 lab=DBH}
 C {devices/lab_pin.sym} 2940 120 0 1 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 2940 90 0 1 {name=l116 lab=VSS}
 T {rest detector, ratioed so that XH rises only once the plate is below about 0.15 V} 2900 185 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 260 0 0 {name=MPX1 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 260 0 0 {name=MPX1 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 230 0 1 {name=l117 lab=VDDH}
 C {devices/lab_pin.sym} 2900 260 0 0 {name=l118 lab=KH}
 C {devices/lab_pin.sym} 2940 290 0 1 {name=l119 lab=XS}
 C {devices/lab_pin.sym} 2940 260 0 1 {name=l120 lab=VDDH}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 430 0 0 {name=MPX2 W=1 L=0.15 nf=1 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 430 0 0 {name=MPX2 W=2 L=0.15 nf=1 mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2940 400 0 1 {name=l121 lab=XS}
 C {devices/lab_pin.sym} 2900 430 0 0 {name=l122 lab=BOT}
 C {devices/lab_pin.sym} 2940 460 0 1 {name=l123 lab=XH}
@@ -305,3 +305,9 @@ C {devices/lab_pin.sym} 180 1150 0 1 {name=lcrsu2b lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 1120 0 0 {name=CRSU3 model=cap_mim_m3_1 W=4.6 L=4.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 340 1090 0 1 {name=lcrsu3t lab=VPPWL}
 C {devices/lab_pin.sym} 340 1150 0 1 {name=lcrsu3b lab=VSS}
+T {RH drives 29 fF of wire in the drawn core} 460 -770 0 0 0.15 0.15 {}
+T {KH drives 34 fF of wire} 460 -430 0 0 0.15 0.15 {}
+T {KDB drives 21 fF of wire} 460 -90 0 0 0.15 0.15 {}
+T {DH drives 14 fF of wire} 2980 -90 0 0 0.15 0.15 {}
+T {XH stack, 21 fF of wire} 2980 250 0 0 0.15 0.15 {}
+T {DBH carries 12 fF of wire in the drawn core} 2980 -430 0 0 0.15 0.15 {}
