@@ -1603,6 +1603,162 @@ table above to the last digit, so ss_cold and fs_cold still miss the 1.1 V
 row. The wake bench was not run, because the pump does not start at
 ss_cold.
 
+2.48 Drawn boost core, control devices sized for the wiring
+-----------------------------------------------------------
+
+The small control devices of both boosters and of the row switch are now
+sized for the wire that each of their nets carries in the second drawing
+(section 2.45). The plate drivers, precharge switches, control switch, MIM
+units and the topology are unchanged, and the drawing takes the same widths.
+The changed devices are listed below.
+
+=========  ==============================  =============  ==========
+Block      Devices                         Net            W (um)
+=========  ==============================  =============  ==========
+CPL        MPH1 / MNH1                     RH             2 / 1.2
+CPL        MPH2 / MNH2                     KH             4 / 2
+CPL        MRP0, MRPK                      EB (restore)   1.5
+CPL        MPE3 / MNE3, MPE4 / MNE4        EA, EC         2 / 1
+CPL        MPE6 / MNE6                     K3B            3 / 2
+CPL        MPE7 / MNE7                     K3H            4 / 2
+CPL        MG2A                            KG2            3
+CPL        MND4, MND2 / MND1               DBH            8 / 3
+CPL        MPD3 / MND3                     DH             1.5 / 0.8
+CPL        MPX1, MPX2, MPX3                XH             2
+CPL        MQ1C / MQ2C                     PG1, PG2       3 / 1.6
+WL         MPH1 / MNH1                     RH             2 / 1.2
+WL         MPH2 / MNH2                     KH             3 / 1.5
+WL         MPH3 / MNH3                     KDB            2 / 1
+WL         MND2 / MND1                     DBH            6 / 4
+WL         MPD3 / MND3                     DH             1.5 / 0.8
+WL         MPX1, MPX2                      XH             2
+Row        MO1, MF, MW3                    WOFF, WGB, WL  2
+=========  ==============================  =============  ==========
+
+The replica stack on EB (MRN1, MRN2) keeps its 0.42 um devices, so that EB
+still settles after a row's CGB.
+
+Figures of ``signoff run signoff/boost_core.toml -j 2`` (extracted,
+capacitance only) are given in the table below. The earlier column is the
+run of 23 December 2026 on commit 1312161 and the later one the run of the
+same day on the tree of commit 537a3a9.
+
+=========================================  ============  ============
+Figure                                     1312161       537a3a9
+=========================================  ============  ============
+DRC markers, Magic / KLayout               0 / 0         0 / 0
+LVS                                        match         match
+Planted fault cpl_stage1_plate_open        caught        caught
+Wiring, whole core (fF)                    1,803         1,811
+CPL peak at tt (V)                         1.488         1.4998
+CPL peak at ss_cold (V)                    1.438         1.4640
+CPL peak at ff_hot (V)                     1.686         1.6908
+KCPL to CPLRDY at ss_cold (ns)             11.62         7.78
+CPL restore at ss_cold (ns)                10.72         5.70
+wl_off_ns at ss_cold                       1e9           0.53
+Restore droop at ss_cold (mV)              129.0         151.3
+VDDH charge a read, tt / ss_cold (fC)      890 / 845     966 / 932
+=========================================  ============  ============
+
+``signoff run`` now fails only on the two pending rows ``boost_core:drc``
+and ``boost_core:spec:core_cpl_peak_min``, under which nothing fails any
+more.
+
+Failure: core_cpl_peak_min at ss_cold, 1.438 V against 1.45 V.
+
+Cause. The figure is the lower of the two reads, and the low one is the
+second. The restore after the first read was late, so N1 was at 0.765 V and
+VPPCPL at 0.726 V when the second kick started (``core`` bench, scratch copy
+of the ss_cold deck with the chain nodes saved, 23 December 2026 on commit
+1312161). Both plates are held up by their followers until K2H and K3H
+fall, and the restore chain (RH, KH, EB, EA, EC, K2H, K3B, K3H) took 7.4 ns
+from KCPL falling to K3H falling against 1.4 ns on the schematic core. The
+rest detector's 1 um PMOS stack then took 2 ns more to raise XH, and PG1
+fell at 23.6 ns, 2.7 ns before the next kick. Because the plates were still
+falling when SEL0 fell at 16.7 ns, row 0 left with CPL0 at 0.82 V and its
+charge, so N1 and VPPCPL also fell further than they had risen. The first
+read's peak was 1.473 V.
+
+Fix. The chain, detector and release devices above. In the same scratch
+deck on the kept sizes, K3H falls 3.1 ns after KCPL, PG1 falls at 18.6 ns,
+N1 starts the second kick at 0.778 V, and the two reads peak at 1.482 V and
+1.464 V. KCPL to CPLRDY is 3.72 ns at tt.
+
+Attempts (scratch copies of the ss_cold core deck on the extracted core,
+23 December 2026):
+
+1. Chain, DH, XH and PG devices sized for their wire, and MO1 2 um.
+   1.4591 V, kick 8.5 ns, CPL restore 5.88 ns, VDDH 911 fC a read. The
+   deck's other 15 row switches still had the 1 um MO1.
+2. As 1, with the EA, EC and K3B stages widened again and both kick-done
+   stacks sized for DBH's wire. 1.4608 V, kick 7.8 ns, 936 fC. The sign-off
+   run of this tree gave 1.46405 V but wl_off_ns of 1e9 again (see below).
+3. As 2, with the row switch's MF and MW3 at 2 um. 1.46404 V, wl_off_ns
+   0.53 ns. Kept (commit 537a3a9).
+4. As 3, with MPH1 3 um, MNH1 1.5 um, MRP0 and MRPK 2.5 um, MNE5 and MNE7
+   3 um. 1.4646 V, CPL restore 5.18 ns, 943 fC. Not kept, since 0.6 mV does
+   not pay for the added load on BOOST_CPL and VDDH.
+
+Failure: WL0 did not fall below 0.1 V after WLEN fell at ss_cold.
+
+Cause. It is the write, where SEL0 falls 0.5 ns after WLEN. WOFF is charged
+from SEL through MO1 in that window, and with 13 fF of wire the 1 um MO1
+brought WOFF to 0.84 V only as SEL fell, after which WOFF settled near
+0.5 V. At that gate MW3 could not pull WL0 down against MW1, whose gate WGB
+is lifted only by MF from WOFF and by MP6 from a VPPWL near 0.7 V. WGB rose
+to 0.36 V in 14 ns and WL0 stayed near 0.75 V. With MO1 at 2 um alone WOFF
+reached 1.1 V, but WL0 fell only to 0.10 V and crept back to 0.13 V.
+
+Fix. MO1, MF and MW3 at 2 um. WL0 is below 0.1 V 0.53 ns after WLEN falls
+and holds 0.02 V while WGB is still rising.
+
+VDDH charge of 845 fC a read at ss_cold on the extracted core, against 218 fC
+on the schematic. This is wiring, not a fault. The nets that the VDDH
+pre-drivers switch (RH, KH, EB, EA, EC, K2H, K3B, K3H, DBH, DH, XH and the
+WL booster's RH, KH, KDB, KD, DBH, DH, XH) carry 498 fF of wire in the
+drawing, and each is charged once a read, which is 648 fC at 1.3 V. The
+rest is crossing current of the slow edges. The wider devices add 80 fC a
+read at tt on the schematic core (223.6 fC before, 304.1 fC after, ``signoff
+sim signoff/boost_core.toml core --corner tt --schematic``) and 76 fC on the
+extracted core. At 40 MHz the drawn core's 966 fC at tt is 39 uA from VDDH,
+well above the 15 uA load that the pump was first sized for (architecture, section 5). Only a placement that keeps
+these nets within a row can lower it.
+
+The cpl bench, driven by the control, gave the figures below before and
+after the change (schematic, ``signoff sim signoff/tanboost.toml cpl -j 1``
+of 23 December 2026 on commits 1312161 and 537a3a9). Errors and order faults
+were 0 in every run.
+
+==========================  ===============  ===============  ===============
+Figure                      tt               fs_cold          ff_hot
+==========================  ===============  ===============  ===============
+cpl_peak_v (V)              1.5336 / 1.5345  1.5252 / 1.5291  1.7296 / 1.7329
+cpl_minus_wl_min_v (V)      0.370 / 0.365    0.366 / 0.361    0.395 / 0.451
+restore_droop_mv            60.7 / 61.2      47.2 / 63.8      80.1 / 58.2
+boost_cpl_ns                2.42 / 2.13      2.72 / 2.41      1.34 / 1.11
+wl_off_ns                   0.47 / 0.42      0.48 / 0.43      0.36 / 0.33
+vddh_read_fc                200.0 / 274.2    200.0 / 274.3    213.8 / 304.1
+==========================  ===============  ===============  ===============
+
+Left open at ss_cold on the extracted core:
+
+1. KCPL to CPLRDY takes 7.78 ns against about 5 ns. The chain now reaches
+   K3H 2.7 ns after KCPL, and the rest is the plates' finish. B1 and B2
+   reach the kick-done trip about 4 ns after their 50% points, against
+   2.5 ns on the schematic, because the 300 um and 60 um finishers near
+   threshold also charge the plates' own wiring. The plate drivers were not
+   resized.
+2. WLUP never rises in a read. BOT reaches only 0.67 V within the 4 ns of
+   KWL (0.73 V on the schematic), under the WL kick-done trip, so
+   wl_restore_ns is 51 ns. Doubling the WL booster's kick-done stack took
+   DBH down to 0.35 V but not in time. With KWL held for 9 ns instead
+   (scratch copy of the same deck with tsense at 9 ns), WLUP rises 5.4 ns
+   after KWL against 3.1 ns on the schematic core, which the control, as it
+   waits for WLUP, would add to every access.
+3. Row 0's CPL0 is left at 0.90 V after its deselect, since the CPL restore
+   still ends after SEL0 falls, and the restore droop rose from 129 mV to
+   151 mV. Neither is a row of this configuration.
+
 3. Simulation time
 ==================
 
