@@ -158,6 +158,9 @@ from `layout/boost_core.tcl`, runs `signoff run signoff/boost_core.toml`
 `make crossings` runs each block's bench at the crossings of the ranges
 (sf at 0 C, fs at 70 C, ff at 0.8 V and 70 C, ss at 0.9 V and 0 C, and ss
 with high MIM and resistance), outside CI, and prints every table.
+`make long_sleep` keeps the macro asleep for 100 ms at ss_cold on leakage
+alone, outside CI, and prints the levels of VDDH and the bitlines along
+the sleep.
 
 `make stimuli` regenerates the committed stimulus files of the pattern, wake
 and cpl benches from `measure/`. `.ci/run` installs what is missing, builds
