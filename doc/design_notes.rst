@@ -1945,6 +1945,8 @@ compares a 1.2 Mohm divider of VDDH with VDD at each edge and skips a cycle
 while VDDH is above about 1.85 VDD, which keeps idle power and the ff_hot
 nodes low. Its figures on its own bench (``pump``, 40 uA of bursty load,
 schematic, sign-off run of 23 December 2026 on commit df26925) are below.
+The bench now carries the macro's worst read charge and the flying
+capacitors are larger; section 2.47 gives the figures since.
 
 .. list-table::
    :header-rows: 1

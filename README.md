@@ -117,17 +117,22 @@ the rows that follow from them are open (design notes 2.32, 2.40 and 2.42).
 | Lowest VDDH at the edge of the first access after a release | at least 1.1 | 0.57043 | V | ss_cold | 0.57043 | 1.4672 | missed on the schematic |
 | Second counted edge after a release to the clamps' release | at most 10 | 25 | ns | ss_cold | 0.4007 | 25 | missed on the schematic |
 
-The drawn boost core (`layout/boost_core.tcl`, picture below) matches its
-schematic in LVS and passes the kit's KLayout DRC deck, with 3,036 Magic
-markers of one MIM spacing rule open. Its own row, from `signoff run
-signoff/boost_core.toml` on the same commit (extracted layout), is below.
-The first drawing's long wiring costs about 100 mV of CPL peak, so the
-floor is missed at tt and ss_cold.
+The drawn boost core (`layout/boost_core.tcl`, picture below) passes
+Magic's and the kit's KLayout DRC with no error and matches its schematic
+in LVS, and its planted layout fault is caught by LVS. Its own rows, from
+`signoff run signoff/boost_core.toml` of 23 December 2026 on commit b3b922b
+(extracted layout, capacitance only, SIGNOFF PASS, 3.7 CPU minutes), are
+below. The core covers 30,653 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| CPL peak of a read kick of row 0, drawn core alone | at most 1.9 | 1.6443 | V | ff_hot | 1.4279 | 1.6443 | met |
-| CPL peak of a read kick of row 0, drawn core alone | at least 1.45 | 1.379 | V | ss_cold | 1.379 | 1.4279 | missed |
+| CPL peak of a read kick of row 0, drawn core alone | at most 1.9 | 1.6908 | V | ff_hot | 1.4998 | 1.6908 | met |
+| CPL peak of a read kick of row 0, drawn core alone | at least 1.45 | 1.464 | V | ss_cold | 1.464 | 1.4998 | met |
+
+The macro's benches still simulate the schematic core. With the
+extracted core in the macro, the booster handshakes are about twice as
+slow at tt and the first read overruns its cycle (`signoff/pending`, row
+`core_layout`, and design notes 2.48).
 
 ![Drawn boost core](doc/boost_core_layout.png)
 
