@@ -1887,6 +1887,76 @@ budget is met with 21 CPU minutes to spare. The next cuts are the pattern at ss_
 which still run a macro that overruns its cycles, and the wake bench's
 time step through its longer idle stretches.
 
+3.4 The sign-off run of b3b922b
+-------------------------------
+
+The sign-off run of 23 December 2026 on commit b3b922b had the machine to
+itself and took 196 CPU minutes (11,564 s user and 223 s system) and
+32.8 minutes on eight cores. The minutes of each bench, taken from its run
+folders, are given below; with at most eight simulations on eight cores
+they are close to its CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_cold
+     - sf_hot
+     - Total
+   * - pattern
+     - 18.1 (and 13.5 at 0.75 V)
+     - 7.2
+     - 19.6
+     - 17.4
+     - 19.0
+     - 94.8
+   * - wake
+     - 11.3
+     - 12.3
+     - 11.5
+     - 11.0
+     - 11.1
+     - 57.2
+   * - snm (40 samples)
+     - 5.2
+     - 3.4
+     - 3.2
+     - 2.8
+     - 2.7
+     - 17.3
+   * - write (40 samples)
+     - 3.5
+     - 3.3
+     - 3.1
+     - 3.6
+     - 3.3
+     - 16.7
+   * - cpl
+     - 1.1
+     - 0.9
+     - 1.0
+     - 1.2
+     - 1.2
+     - 5.4
+   * - pump, column, sa_offset
+     -
+     -
+     -
+     -
+     -
+     - 3.6
+
+``signoff run signoff/boost_core.toml`` on the same commit took 3.7 CPU
+minutes. The two configurations together sit just under the 200 CPU
+minutes of the budget, so a bench added later must pay for itself. The
+pattern at ss_cold is short because the macro barely switches with its
+pump collapsed. A pattern that works there will cost about as much as at
+tt, which would take the total to about 210 CPU minutes, so the pattern's
+time step or its saved vectors must be cut first.
+
 4. Two supply domains
 =====================
 

@@ -71,51 +71,50 @@ the falling edge, and load each Q with 10 fF and an inverter.
 ## 3. Results
 
 The table below is `spec/table.md` of the sign-off run of 23 December 2026
-on commit d9ec934 (`signoff run signoff/tanboost.toml`, 35.4 minutes and
-215 CPU minutes on eight cores, with the crossings run sharing the
-machine; `.ci/run` on a clean clone of f119546 then took 30 minutes and
-179 CPU minutes on the machine alone). Every figure comes from the schematic netlists with estimated
-wire loads: the macro's benches do not yet take the drawn core, although
-several rows name the extracted core as their target. The run ended SIGNOFF
-FAIL on three items that the pending list did not yet hold (the two new
-wake rows at ss_cold and the planted cpl fault), which `signoff/pending` now
-lists with every other missed row, its best figure and the reason. The
-whole macro writes and reads the pattern with no errors at tt, ff_hot and
-sf_hot. At ss_cold the periphery pump does not start, and at fs_cold the
-control's input latches miss their edges once the accesses run late, so
-the rows that follow from them are open (design notes 2.32, 2.40 and 2.42).
+on commit b3b922b (`signoff run signoff/tanboost.toml`, 32.8 minutes and
+196 CPU minutes on eight cores, SIGNOFF OPEN). Every figure comes from the
+schematic netlists with estimated wire loads: the macro's benches do not
+yet take the drawn core, although several rows name the extracted core as
+their target. Every missed row is listed in `signoff/pending` with its
+best figure and the reason. The whole macro writes and reads the pattern
+with no errors at tt, ff_hot, fs_cold and sf_hot. At ss_cold the periphery
+pump does not start, and even with VDDH held at 1.2 V the boosters' kicks
+and reports take about 23 ns of the 25 ns cycle, so the rows that follow
+from them are open (design notes 2.44 and 2.47). At fs_cold the pump is
+short of the macro's read charge (VDDH 0.94 V at its lowest edge), which
+leaves the ordering, write-pulse and wake rows open there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | March and 1011001010 pairs, bit errors, typical corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| March and 1011001010 pairs, bit errors, extracted core | at most 0 | 336 | bits | ss_cold | 0 | 336 | missed on the schematic |
-| Highest node voltage over the pattern | at most 1.9 | 1.7956 | V | ff_hot | 1.5017 | 1.7956 | met on the schematic |
-| Read clock edge to valid data out, extracted core | at most 12 | 25 | ns | ss_cold | 3.8848 | 25 | missed on the schematic |
-| Boosted read SNM, mean minus 3 sigma of 40 samples, schematic cell at the extracted boosters' levels | at least 150 | 271.57 | mV | sf_hot, 3sigma of 40 samples | 271.57 | 610.5 | met on the schematic |
-| Cell flip after the wordline reaches 90%, every one of 40 samples | at most 4 | 0.32812 | ns | fs_cold sample 4 | 0 | 0.32812 | met on the schematic |
-| Cell power line peak, extracted core, 0.9 V fast hot | at most 1.9 | 1.7297 | V | ff_hot | 1.7283 | 1.7297 | met on the schematic |
+| March and 1011001010 pairs, bit errors, extracted core | at most 0 | 256 | bits | ss_cold | 0 | 256 | missed on the schematic |
+| Highest node voltage over the pattern | at most 1.9 | 1.7857 | V | ff_hot | 1.5298 | 1.7857 | met on the schematic |
+| Read clock edge to valid data out, extracted core | at most 12 | 25 | ns | ss_cold | 3.4808 | 25 | missed on the schematic |
+| Boosted read SNM, mean minus 3 sigma of 40 samples, schematic cell at the extracted boosters' levels | at least 150 | 278.55 | mV | sf_hot, 3sigma of 40 samples | 278.55 | 618.24 | met on the schematic |
+| Cell flip after the wordline reaches 90%, every one of 40 samples | at most 4 | 0.40865 | ns | fs_cold sample 4 | 0 | 0.40865 | met on the schematic |
+| Cell power line peak, extracted core, 0.9 V fast hot | at most 1.9 | 1.7374 | V | ff_hot | 1.7352 | 1.7374 | met on the schematic |
 | Cell power line peak, extracted core, 0.8 V slow cold | at least 1.45 |  | V |  |  |  | not measured |
-| Sleep release to the first correct read | at most 100 | 100.09 | ns | ss_cold | 78.796 | 100.09 | missed on the schematic |
-| Bits lost over sleep and wake | at most 0 | 197 | bits | ss_cold | 0 | 197 | missed on the schematic |
-| Supply power while running the march | at most 200 | 177.92 | uW | tt | 177.92 | 177.92 | met on the schematic |
+| Sleep release to the first correct read | at most 100 | 100.09 | ns | ss_cold | 78.814 | 100.09 | missed on the schematic |
+| Bits lost over sleep and wake | at most 0 | 206 | bits | ss_cold | 0 | 206 | missed on the schematic |
+| Supply power while running the march | at most 200 | 190.09 | uW | tt | 190.09 | 190.09 | met on the schematic |
 | Model access time against the transistors | at most 15 |  | % |  |  |  | not measured |
-| Supply current asleep | at most 1 | 3.137 | uA | ff_hot | 3.137 | 3.137 | missed on the schematic (stretch) |
-| March and 1011001010 pairs at 0.75 V | at most 0 | 336 | bits | tt vdd=0.75 | 336 | 336 | missed on the schematic (stretch) |
+| Supply current asleep | at most 1 | 3.1399 | uA | ff_hot | 3.1399 | 3.1399 | missed on the schematic (stretch) |
+| March and 1011001010 pairs at 0.75 V | at most 0 | 328 | bits | tt vdd=0.75 | 328 | 328 | missed on the schematic (stretch) |
 | Least CPL minus WL while WL is above VDD/2 on a read | at least 0.1 |  | V |  |  |  | not measured |
 | Ordering faults over two reads and a write run by the control at VDDH 1.2 V | at most 0 |  | faults |  |  |  | not measured |
 | Deepest dip of a boosted node below VDD at restore | at most 100 |  | mV |  |  |  | not measured |
-| Shortest write WL pulse after it reaches 90% | at least 5 | 0 | ns | ss_cold | 0 | 6.6479 | missed on the schematic |
+| Shortest write WL pulse after it reaches 90% | at least 5 | 0 | ns | ss_cold | 0 | 6.3125 | missed on the schematic |
 | Writes where the cell did not hold the opposite value as the WL rose, or the written one at the end | at most 0 | 0 | writes | tt sample 1 | 0 | 0 | met on the schematic |
-| Least bitline differential at sense enable | at least 120 | 0 | mV | ss_cold | 0 | 973.26 | missed on the schematic |
+| Least bitline differential at sense enable | at least 120 | -863.15 | mV | ss_cold | -863.15 | 956.64 | missed on the schematic |
 | StrongARM offset sigma, the 15 mV that the sense margin assumes | at most 15 | 10.556 | mV | tt, sigma of 40 samples | 10.556 | 10.556 | met on the schematic |
-| Ordering faults over the pattern: two WLs high, a WL out of its cycle, precharge on under a WL, CPL under WL + 0.1 V | at most 0 | 442 | faults | ss_cold | 0 | 442 | missed on the schematic |
-| Ordering faults over sleep and wake | at most 0 | 81 | faults | fs_cold | 0 | 81 | missed on the schematic |
-| Lowest VDDH at a rising clock edge of the pattern | at least 1.2 | 0.80073 | V | ss_cold | 0.80073 | 1.521 | missed on the schematic |
-| Least time from both boosters at rest to the next rising edge | at least 2 | 0 | ns | ss_cold | 0 | 16.013 | missed on the schematic |
-| VDDH at the third rising edge after the release, full load, pump alone | at least 1.1 | 0.36811 | V | ss_cold | 0.36811 | 1.5073 | missed on the schematic |
+| Ordering faults over the pattern: two WLs high, a WL out of its cycle, precharge on under a WL, CPL under WL + 0.1 V | at most 0 | 277 | faults | ss_cold | 0 | 277 | missed on the schematic |
+| Ordering faults over sleep and wake | at most 0 | 19 | faults | ss_cold | 0 | 19 | missed on the schematic |
+| Lowest VDDH at a rising clock edge of the pattern | at least 1.2 | 0.79816 | V | ss_cold | 0.79816 | 1.532 | missed on the schematic |
+| Least time from both boosters at rest to the next rising edge | at least 2 | 0 | ns | ss_cold | 0 | 16.376 | missed on the schematic |
+| VDDH at the third rising edge after the release, full load, pump alone | at least 1.1 | 0.26891 | V | ss_cold | 0.26891 | 1.517 | missed on the schematic |
 | Wrong reads or writes of one column at its bitline load | at most 0 | 0 | accesses | tt | 0 | 0 | met on the schematic |
-| Lowest VDDH at the edge of the first access after a release | at least 1.1 | 0.57043 | V | ss_cold | 0.57043 | 1.4672 | missed on the schematic |
-| Second counted edge after a release to the clamps' release | at most 10 | 25 | ns | ss_cold | 0.4007 | 25 | missed on the schematic |
+| Lowest VDDH at the edge of the first access after a release | at least 1.1 | 0.58472 | V | ss_cold | 0.58472 | 1.5508 | missed on the schematic |
+| Second counted edge after a release to the clamps' release | at most 10 | 25 | ns | ss_cold | 0.40051 | 25 | missed on the schematic |
 
 The drawn boost core (`layout/boost_core.tcl`, picture below) passes
 Magic's and the kit's KLayout DRC with no error and matches its schematic
