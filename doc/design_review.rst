@@ -214,7 +214,9 @@ the last column says so, and the item is in the pending list.
      - Pre-drivers on VDDH lose the pump's first transfers at start-up.
      - serious
      - Pump phases from CLK through pre-drivers on VDD; plate drivers on VDD.
-     - ``pump`` bench ``vddh_start_v``; missed at ss_cold (pending).
+     - ``pump`` bench ``vddh_start_v``, under the macro's worst read
+       charge since design notes 2.47; missed at ss_cold and fs_cold
+       (pending).
    * - R20
      - The always-on wake counter took 30 ns a stage at ss_cold.
      - serious
