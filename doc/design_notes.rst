@@ -911,8 +911,8 @@ also carries the WDEN change of section 2.43):
    * - ff_hot
      - order_faults 0, errors 0 (bench notes)
      - order_faults 0, errors 0, CPL peaks 1.728 V, 1.729 V, CPL minus WL
-       0.393 V, droop 81.9 mV (branch commit 29a3dcb, before the WDEN
-       change)
+       0.393 V, droop 81.9 mV (an earlier run with the LE change alone,
+       before the WDEN change)
    * - fs_cold
      - read of row 15 not launched, no figures
      - order_faults 0, errors 0, CPL peaks 1.528 V, 1.525 V, CPL minus WL
