@@ -1950,7 +1950,10 @@ they are close to its CPU.
      - 3.6
 
 ``signoff run signoff/boost_core.toml`` on the same commit took 3.7 CPU
-minutes. The two configurations together sit just under the 200 CPU
+minutes. ``.ci/run`` on a clean clone of commit 2b577ab with an empty HOME,
+which changes only documents and the pending list after b3b922b, passed
+in 32.3 minutes (1,938 s) and 196 CPU minutes (11,501 s user and 236 s
+system), with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro. The two configurations together sit just under the 200 CPU
 minutes of the budget, so a bench added later must pay for itself. The
 pattern at ss_cold is short because the macro barely switches with its
 pump collapsed. A pattern that works there will cost about as much as at
