@@ -1759,6 +1759,20 @@ Left open at ss_cold on the extracted core:
    still ends after SEL0 falls, and the restore droop rose from 129 mV to
    151 mV. Neither is a row of this configuration.
 
+The macro was then run with the drawn core in place of its schematic, in a
+scratch configuration that adds the core's layout key to
+``signoff/tanboost.toml`` (``signoff sim`` of 23 December 2026 on commit
+3d3580c, extracted core, the rest schematic). At tt the cpl bench gave
+KCPL to CPLRDY 5.0 ns against 2.4 ns on the schematic core, KWL to WLUP
+3.1 ns against 1.8 ns and SAE 14.4 ns after the edge, so the first read
+overran into the read of row 15 and the bench gave no figure. The pattern
+at tt lost 176 bits and drew 207.9 uW, over the 200 uW limit. The cause is
+the wiring on the nets that the VDDH pre-drivers and the plate finishers
+switch, as in items 1 and 2 above. The fix, a placement that keeps each
+control net within one row and plate drivers sized for their wired
+plates, has not been made, so the macro still simulates the schematic
+core (pending row ``core_layout``).
+
 3. Simulation time
 ==================
 
