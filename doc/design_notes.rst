@@ -1766,7 +1766,15 @@ scratch configuration that adds the core's layout key to
 KCPL to CPLRDY 5.0 ns against 2.4 ns on the schematic core, KWL to WLUP
 3.1 ns against 1.8 ns and SAE 14.4 ns after the edge, so the first read
 overran into the read of row 15 and the bench gave no figure. The pattern
-at tt lost 176 bits and drew 207.9 uW, over the 200 uW limit. The cause is
+at tt lost 176 bits and drew 207.9 uW, over the 200 uW limit. Scratch
+decks that are not committed, on the same drawn core, also failed a wake
+sequence and a power-up. The wake sequence wrote all 16 words with
+distinct data, slept with CLK running, and read the words back from the
+third rising edge after the release. It lost bits and dropped or
+repeated accesses at tt, fs_cold and sf_hot, where the schematic core lost
+nothing at tt and sf_hot. After VDD ramps of 20 ns and 1 us at tt, with
+SLEEP high or low through the ramp, the first writes and reads lost bits,
+where the schematic core lost none. The cause is
 the wiring on the nets that the VDDH pre-drivers and the plate finishers
 switch, as in items 1 and 2 above. The fix, a placement that keeps each
 control net within one row and plate drivers sized for their wired

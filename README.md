@@ -81,7 +81,10 @@ best figure and the reason. The whole macro writes and reads the pattern
 with no errors at tt, ff_hot, fs_cold and sf_hot. At ss_cold the periphery
 pump does not start, and even with VDDH held at 1.2 V the boosters' kicks
 and reports take about 23 ns of the 25 ns cycle, so the rows that follow
-from them are open (design notes 2.44 and 2.47). At fs_cold the pump is
+from them are open (design notes 2.44 and 2.47). The CPL peak row at
+ss_cold fails in the macro, because with the pump not started no read is
+boosted. The table shows it as not measured, since the cpl bench, which
+holds VDDH at 1.2 V, gives no figure there. At fs_cold the pump is
 short of the macro's read charge (VDDH 0.94 V at its lowest edge), which
 leaves the ordering, write-pulse and wake rows open there.
 
@@ -119,10 +122,11 @@ leaves the ordering, write-pulse and wake rows open there.
 
 The drawn boost core (`layout/boost_core.tcl`, picture below) passes
 Magic's and the kit's KLayout DRC with no error and matches its schematic
-in LVS, and its planted layout fault is caught by LVS. Its own rows, from
-`signoff run signoff/boost_core.toml` of 23 December 2026 on commit b3b922b
-(extracted layout, capacitance only, SIGNOFF PASS, 3.7 CPU minutes), are
-below. The core covers 30,653 um2.
+in LVS, and its planted layout fault is caught by LVS. Its own rows are
+below, from `signoff run signoff/boost_core.toml` of 23 December 2026 on
+commit b3b922b (extracted layout, capacitance only, SIGNOFF PASS, 3.7 CPU
+minutes), whose bench holds VDDH at 1.3 V from a source instead of the
+pump. The core covers 30,653 um2.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -132,7 +136,11 @@ below. The core covers 30,653 um2.
 The macro's benches still simulate the schematic core. With the
 extracted core in the macro, the booster handshakes are about twice as
 slow at tt and the first read overruns its cycle (`signoff/pending`, row
-`core_layout`, and design notes 2.48).
+`core_layout`, and design notes 2.48). With the drawn core the pattern
+at tt lost 176 bits and drew 207.9 uW, over the 200 uW limit (`signoff
+sim` of 23 December 2026 on commit 3d3580c), and in scratch decks that
+are not committed the wake sequence failed at tt, fs_cold and sf_hot and
+the first accesses after a power-up failed at tt.
 
 ![Drawn boost core](doc/boost_core_layout.png)
 
