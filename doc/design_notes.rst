@@ -1982,6 +1982,18 @@ pump collapsed. A pattern that works there will cost about as much as at
 tt, which would take the total to about 210 CPU minutes, so the pattern's
 time step or its saved vectors must be cut first.
 
+``.ci/run`` on a clean clone of commit b80b19a with an empty HOME, which
+changes only documents after 6a9a846, passed on 24 December 2026 in
+58.2 minutes (3,489 s) and 374 CPU minutes (22,155 s user and 303 s
+system), with SIGNOFF PASS for the core and SIGNOFF OPEN for the macro and
+every figure as in the run of b3b922b. Each bench took about 1.7 times as
+long as in that run (pattern at tt 29.7 minutes against 18.1, cpl at tt
+1.95 against 1.1, from the run folders' file times) on a machine of eight
+2.0 GHz cores with no other load, so the rise is the machine's and not the
+design's. On such a machine the sign-off misses the 200 CPU minutes of the
+budget, and on two cores it would take about three hours (pending row
+``signoff_cpu``).
+
 4. Two supply domains
 =====================
 

@@ -73,7 +73,9 @@ the falling edge, and load each Q with 10 fF and an inverter.
 The table below is `spec/table.md` of the sign-off run of 23 December 2026
 on commit b3b922b (`signoff run signoff/tanboost.toml`, 32.8 minutes and
 196 CPU minutes on eight cores, SIGNOFF OPEN; `.ci/run` on a clean clone
-of 2b577ab then took 32.3 minutes and 196 CPU minutes). Every figure comes from the
+of 2b577ab then took 32.3 minutes and 196 CPU minutes, and on a slower
+machine a clean clone of b80b19a took 58.2 minutes and 374 CPU minutes,
+design notes 3.4). Every figure comes from the
 schematic netlists with estimated wire loads: the macro's benches do not
 yet take the drawn core, although several rows name the extracted core as
 their target. Every missed row is listed in `signoff/pending` with its
